@@ -1,0 +1,507 @@
+import argparse
+import itertools
+import math
+import pathlib
+import re
+import sys
+
+from humbias import acm
+from humbias.kit import DEFAULT_KIT, Kit, KitError
+
+COMMAND = "make size TARGET={target}"
+
+# DESIGN CHOICES
+REF_UNITS = 12  # I_REF in output units
+K1 = 2
+K2 = 1
+N1 = "5"
+N2 = "70"
+N3 = "5"
+N4 = "2:30"
+M1_AREA = 250.0  # um2, mismatch budget of dVth12
+SERIES_AREA_MAX = 700.0  # um2, M3 and M4 each
+IF1_MAX = 0.1  # M1 stays in weak inversion
+LENGTH_MAX = 20.0  # um, end of the kit's model bins
+GRID = 0.01  # um
+
+# MIRROR AND OUTPUTS
+PMOS_SEGMENTS = 2
+PMOS_SEGMENT_L = 20.0
+PMOS_IF = 10.0
+OUTPUTS = 4
+GROUP_A = 1
+GROUP_B = 9
+VBC_UNITS = 1
+SENSE_NA = 50.0  # start-up sense after release, budget figure
+SATURATED_GATE = 0.5  # share of Cox W L that a saturated unit puts on VBP
+
+# KIT MISMATCH, Vth only
+AVT_NFET = 3.356  # mV um
+AVT_PFET = 5.856
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# ARGUMENTS
+
+def parse_current(text):
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?|\.\d+)\s*([pnu])A?\s*", text or "")
+    if not match:
+        raise argparse.ArgumentTypeError(f"bad current {text!r}, expected a number with p, n or u (such as 20n)")
+    value = float(match.group(1)) * {"p": 1e-12, "n": 1e-9, "u": 1e-6}[match.group(2)]
+    if value <= 0.0:
+        raise argparse.ArgumentTypeError(f"current {text!r} must be positive")
+    return value
+
+
+def format_current(value):
+    for suffix, scale in (("u", 1e-6), ("n", 1e-9), ("p", 1e-12)):
+        if value >= scale:
+            return f"{value / scale:g}{suffix}"
+    return f"{value / 1e-12:g}p"
+
+
+def _values(text, kind):
+    """A value, a comma list, or an inclusive range start:stop[:step]."""
+    values = []
+    for part in text.split(","):
+        fields = part.strip().split(":")
+        try:
+            numbers = [kind(field) for field in fields]
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"bad value {part.strip()!r} in {text!r}") from None
+        if len(numbers) == 1:
+            values.append(numbers[0])
+            continue
+        if len(numbers) > 3:
+            raise argparse.ArgumentTypeError(f"bad range {part.strip()!r}")
+        start, stop = numbers[0], numbers[1]
+        step = numbers[2] if len(numbers) == 3 else kind(1)
+        if step <= 0 or stop < start:
+            raise argparse.ArgumentTypeError(f"empty range {part.strip()!r}")
+        count = int(math.floor((stop - start) / step + 1e-9)) + 1
+        values.extend(start + index * step for index in range(count))
+    if any(value <= 0 for value in values):
+        raise argparse.ArgumentTypeError(f"values in {text!r} must be positive")
+    return values
+
+
+def counts(text):
+    return _values(text, int)
+
+
+def reals(text):
+    return _values(text, float)
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m humbias.size",
+                                     description="ACM sizing of the humbias core and mirror")
+    parser.add_argument("--target", type=parse_current, default=parse_current("20n"),
+                        help="output unit current at low range (20n)")
+    parser.add_argument("--out", help="TOML file to write")
+    parser.add_argument("--kit", default=str(DEFAULT_KIT))
+    parser.add_argument("--k1", type=int, default=K1)
+    parser.add_argument("--k2", type=int, default=K2)
+    parser.add_argument("--n1", type=counts, default=counts(N1), help="parallel units of M1")
+    parser.add_argument("--n2", type=counts, default=counts(N2), help="parallel units of M2")
+    parser.add_argument("--n3", type=counts, default=counts(N3), help="series units of M3")
+    parser.add_argument("--n4", type=counts, default=counts(N4), help="series units of M4")
+    parser.add_argument("--K", type=reals, help="abstract grid instead of unit counts")
+    parser.add_argument("--M", type=reals)
+    parser.add_argument("--D", type=reals)
+    parser.add_argument("--iterations", type=int, default=acm.ITERATIONS)
+    parser.add_argument("--m1-area", type=float, default=M1_AREA)
+    parser.add_argument("--series-area-max", type=float, default=SERIES_AREA_MAX)
+    parser.add_argument("--if1-max", type=float, default=IF1_MAX)
+    return parser
+
+
+# UNIT GEOMETRY
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def nmos_unit(s2, n2, unit_area):
+    ratio = s2 / n2
+    return snap(math.sqrt(unit_area * ratio)), snap(math.sqrt(unit_area / ratio))
+
+
+def pmos_unit(kit, target):
+    length = PMOS_SEGMENTS * PMOS_SEGMENT_L
+    width = snap(target * length / (kit.pfet_i_sq * PMOS_IF))
+    level = target / (kit.pfet_i_sq * width / length)
+    density = target / (width / length)
+    return {
+        "w_um": width,
+        "segment_l_um": PMOS_SEGMENT_L,
+        "segments": PMOS_SEGMENTS,
+        "area_um2": width * length,
+        "if_acm": level,
+        "gm_id_per_v": kit.pfet_gm_id(density),
+        "gm_id_acm_per_v": acm.gm_over_id(level, kit.pfet_n, kit.vt),
+    }
+
+
+def mirror_counts(k1, k2):
+    return {
+        "branch1": k2 * REF_UNITS,
+        "branch2": REF_UNITS,
+        "branch3": k1 * REF_UNITS,
+        "outputs": OUTPUTS,
+        "group_a": GROUP_A,
+        "group_b": GROUP_B,
+        "vbc_feed": VBC_UNITS,
+    }
+
+
+def pair_sigma(avt, area_a, area_b):
+    return avt * math.sqrt(1.0 / area_a + 1.0 / area_b)
+
+
+# ONE POINT
+
+def evaluate(kit, options, n1, n2, n3, n4):
+    """Sized design for one set of unit counts, or (None, reason)."""
+    k1, k2, target = options.k1, options.k2, options.target
+    K = k2 * n2 / n1
+    M = k1 * n2 * n3
+    D = 1.0 + (n4 / n3) * (1.0 + k1) / k1
+    if not acm.brackets(K, M, D):
+        return None, "no root"
+    if2 = acm.solve_if2(K, M, D, iterations=options.iterations)
+    if K * if2 > options.if1_max:
+        return None, "if1 above limit"
+
+    i_ref = REF_UNITS * target
+    unit_area = options.m1_area / n1
+    length = 2.0
+    for _ in range(6):
+        # I_SQ moves a little with L, so settle the unit on the kit curve
+        s2 = i_ref / (kit.nfet_i_sq(length) * if2)
+        width, length = nmos_unit(s2, n2, unit_area)
+    if length > LENGTH_MAX:
+        return None, "unit longer than 20 um"
+    if width <= 0.0 or length <= 0.0:
+        return None, "unit below the grid"
+    area = width * length
+    areas = {"m1": n1 * area, "m2": n2 * area, "m3": n3 * area, "m4": n4 * area}
+    if max(n3, n4) * unit_area > options.series_area_max:
+        return None, "M3 or M4 above area limit"
+
+    i_sq = kit.nfet_i_sq(length)
+    slope = kit.nfet_n(length)
+    sens = acm.sensitivities(K, M, D, k1, slope, kit.vt, if2=if2)
+    pmos = pmos_unit(kit, target)
+    mirror = mirror_counts(k1, k2)
+
+    # MISMATCH, ONE SIGMA IN PERCENT
+    gm_id = pmos["gm_id_per_v"] * 1e-3  # per mV
+    pmos_area = pmos["area_um2"]
+    contributions = {
+        "dvth12": abs(sens["dvth12_pct_per_mv"]) * pair_sigma(AVT_NFET, areas["m1"], areas["m2"]),
+        "dvth34": abs(sens["dvth34_pct_per_mv"]) * pair_sigma(AVT_NFET, areas["m3"], areas["m4"]),
+        "k2": abs(sens["k2"]) * 100.0 * gm_id * pair_sigma(
+            AVT_PFET, mirror["branch1"] * pmos_area, mirror["branch2"] * pmos_area),
+        "k1": abs(sens["k1"]) * 100.0 * gm_id * pair_sigma(
+            AVT_PFET, mirror["branch3"] * pmos_area, mirror["branch2"] * pmos_area),
+    }
+    core_rss = math.sqrt(sum(value ** 2 for value in contributions.values()))
+    core_worst = sum(contributions.values())
+    output_unit = 100.0 * gm_id * pair_sigma(AVT_PFET, GROUP_A * pmos_area, REF_UNITS * pmos_area)
+
+    # SUPPLY AT HIGH RANGE
+    unit_current = i_ref / REF_UNITS
+    supply = {
+        "core_na": (1 + k2 + k1) * i_ref * 1e9,
+        "outputs_na": OUTPUTS * (GROUP_A + GROUP_B) * unit_current * 1e9,
+        "vbc_bias_na": VBC_UNITS * unit_current * 1e9,
+        "sense_na": SENSE_NA,
+    }
+    supply["total_na"] = sum(supply.values())
+
+    # START-UP TIME CONSTANT OF VBP AT LOW RANGE
+    unit_gate = acm.COX_PFET * pmos_area * 1e-12
+    saturated = (mirror["branch1"] + mirror["branch2"] + mirror["branch3"]
+                 + OUTPUTS * GROUP_A + VBC_UNITS)
+    triode = OUTPUTS * GROUP_B
+    c_vbp = SATURATED_GATE * unit_gate * saturated + unit_gate * triode
+    gm = pmos["gm_id_per_v"] * i_ref
+    startup = {
+        "saturated_units": saturated,
+        "triode_units": triode,
+        "c_vbp_pf": c_vbp * 1e12,
+        "gm_us": gm * 1e6,
+        "gm_acm_us": pmos["gm_id_acm_per_v"] * i_ref * 1e6,
+        "tau0_us": c_vbp / gm * 1e6,
+    }
+
+    return {
+        "K": K, "M": M, "D": D, "k1": k1, "k2": k2,
+        "if1": K * if2, "if2": if2, "if3": M * if2, "if4": M * D * if2,
+        "i_ref": i_ref,
+        "i_ref_model": i_sq * (n2 * width / length) * if2,
+        "vx_mv": kit.vt * (acm.acm_f(M * D * if2) - acm.acm_f(M * if2)) * 1e3,
+        "n": {"m1": n1, "m2": n2, "m3": n3, "m4": n4},
+        "nmos": {"w_um": width, "l_um": length, "area_um2": area, "i_sq_na": i_sq * 1e9, "slope": slope},
+        "areas": areas,
+        "pmos": pmos,
+        "mirror": mirror,
+        "sens": sens,
+        "worst_sensitivity": acm.worst_sensitivity(sens),
+        "mismatch": contributions,
+        "core_rss": core_rss,
+        "core_worst": core_worst,
+        "output_unit": output_unit,
+        "output_low": math.sqrt(core_rss ** 2 + output_unit ** 2),
+        "supply": supply,
+        "startup": startup,
+    }, None
+
+
+# SWEEPS
+
+def sweep_counts(kit, options):
+    grid = list(itertools.product(options.n1, options.n2, options.n3, options.n4))
+    feasible, skipped = [], {}
+    for n1, n2, n3, n4 in grid:
+        design, reason = evaluate(kit, options, n1, n2, n3, n4)
+        if design is None:
+            skipped.setdefault(reason, []).append((n1, n2, n3, n4))
+        else:
+            feasible.append(design)
+    return grid, feasible, skipped
+
+
+def sweep_abstract(options, slope, vt):
+    grid = list(itertools.product(options.K, options.M, options.D))
+    feasible, skipped = [], []
+    for K, M, D in grid:
+        try:
+            if2 = acm.solve_if2(K, M, D, iterations=options.iterations)
+        except acm.BracketError:
+            skipped.append((K, M, D))
+            continue
+        sens = acm.sensitivities(K, M, D, options.k1, slope, vt, if2=if2)
+        feasible.append({"K": K, "M": M, "D": D, "if2": if2, "sens": sens,
+                         "worst_sensitivity": acm.worst_sensitivity(sens)})
+    return grid, feasible, skipped
+
+
+# REPORT
+
+def _format(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.6g}" if math.isfinite(value) else "nan"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_format(item) for item in value) + "]"
+    raise TypeError(f"cannot write {value!r} to TOML")
+
+
+def _section(name, entries):
+    return [f"[{name}]"] + [f"{key} = {_format(value)}" for key, value in entries.items()] + [""]
+
+
+def write_design(path, design, options, target_text, grid_size, feasible, skipped, kit_path):
+    n = design["n"]
+    nmos = design["nmos"]
+    pmos = design["pmos"]
+    lines = [
+        f"# Generated by `{COMMAND.format(target=target_text)}`, not edited by hand",
+        "",
+    ]
+    lines += _section("core", {
+        "target_na": options.target * 1e9,
+        "ref_units": REF_UNITS,
+        "i_ref_na": design["i_ref"] * 1e9,
+        "i_ref_model_na": design["i_ref_model"] * 1e9,
+        "K": design["K"], "M": design["M"], "D": design["D"],
+        "k1": design["k1"], "k2": design["k2"],
+        "if1": design["if1"], "if2": design["if2"], "if3": design["if3"], "if4": design["if4"],
+        "vx_mv": design["vx_mv"],
+    })
+    lines += _section("nmos_unit", {
+        "w_um": nmos["w_um"], "l_um": nmos["l_um"], "area_um2": nmos["area_um2"],
+        "i_sq_na": nmos["i_sq_na"], "slope": nmos["slope"],
+    })
+    lines += _section("core_counts", {
+        "m1": n["m1"], "m1_arrangement": "parallel",
+        "m2": n["m2"], "m2_arrangement": "parallel",
+        "m3": n["m3"], "m3_arrangement": "series",
+        "m4": n["m4"], "m4_arrangement": "series",
+    })
+    lines += _section("core_area_um2", design["areas"])
+    lines += _section("pmos_unit", {
+        "w_um": pmos["w_um"], "segment_l_um": pmos["segment_l_um"], "segments": pmos["segments"],
+        "area_um2": pmos["area_um2"], "if_acm": pmos["if_acm"],
+        "gm_id_per_v": pmos["gm_id_per_v"], "gm_id_acm_per_v": pmos["gm_id_acm_per_v"],
+    })
+    mirror = design["mirror"]
+    lines += _section("mirror_counts", {
+        "branch1": mirror["branch1"],
+        "branch2_diode": mirror["branch2"],
+        "branch3": mirror["branch3"],
+        "outputs": mirror["outputs"],
+        "group_a_per_output": mirror["group_a"],
+        "group_b_per_output": mirror["group_b"],
+        "vbc_feed": mirror["vbc_feed"],
+        "total": (mirror["branch1"] + mirror["branch2"] + mirror["branch3"]
+                  + mirror["outputs"] * (mirror["group_a"] + mirror["group_b"]) + mirror["vbc_feed"]),
+    })
+    lines += _section("sensitivity", {**design["sens"], "worst_K_R": design["worst_sensitivity"]})
+    lines += _section("mismatch_pct", {
+        **design["mismatch"],
+        "core_rss": design["core_rss"],
+        "core_worst_case": design["core_worst"],
+        "output_unit": design["output_unit"],
+        "output_low_range": design["output_low"],
+    })
+    lines += _section("supply_high_range", design["supply"])
+    lines += _section("startup_low_range", design["startup"])
+    lines += _section("sweep", {
+        "kit": str(kit_path),
+        "objective": "least core_worst_case",
+        "points": grid_size,
+        "feasible": len(feasible),
+        "infeasible": sum(len(points) for points in skipped.values()),
+        **{reason.replace(" ", "_"): len(points) for reason, points in sorted(skipped.items())},
+    })
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def print_counts(feasible, skipped, grid_size, chosen):
+    print(f"{'n1':>3} {'n2':>4} {'n3':>3} {'n4':>3} {'K':>6} {'M':>6} {'D':>6} {'if2':>9} "
+          f"{'S_K':>6} {'S_R':>6} {'S_Vth':>6} {'rss %':>6} {'worst %':>7}")
+    for design in feasible:
+        n = design["n"]
+        mark = " <" if design is chosen else ""
+        print(f"{n['m1']:3d} {n['m2']:4d} {n['m3']:3d} {n['m4']:3d} {design['K']:6.2f} {design['M']:6.0f} "
+              f"{design['D']:6.3f} {design['if2']:9.3e} {design['sens']['K']:6.3f} {design['sens']['R']:6.3f} "
+              f"{design['sens']['dvth12_pct_per_mv']:6.3f} {design['core_rss']:6.3f} {design['core_worst']:7.3f}{mark}")
+    _print_skipped(skipped, grid_size, len(feasible))
+
+
+def _print_skipped(skipped, grid_size, feasible):
+    infeasible = sum(len(points) for points in skipped.values()) if isinstance(skipped, dict) else len(skipped)
+    print(f"{grid_size} points, {feasible} feasible, {infeasible} infeasible")
+    if isinstance(skipped, dict):
+        for reason, points in sorted(skipped.items()):
+            print(f"  {len(points)} skipped: {reason}")
+    else:
+        for K, M, D in skipped:
+            print(f"  infeasible: K = {K:g}, M = {M:g}, D = {D:g} (no sign change of G)")
+
+
+def fail(message):
+    print(f"humbias.size: error: {message}", file=sys.stderr)
+    return 1
+
+
+# MAIN
+
+def main(argv=None):
+    parser = build_parser()
+    options = parser.parse_args(argv)
+    target_text = format_current(options.target)
+    if options.iterations < 1:
+        return fail("--iterations must be at least 1")
+
+    abstract = [options.K, options.M, options.D]
+    if any(value is not None for value in abstract):
+        if any(value is None for value in abstract):
+            return fail("--K, --M and --D go together")
+        if options.out:
+            return fail("--out needs a sweep over unit counts, not over K, M and D")
+        return run_abstract(options)
+
+    try:
+        kit = Kit.load(options.kit)
+    except KitError as error:
+        return fail(str(error))
+    return run_counts(options, kit, target_text)
+
+
+def run_abstract(options):
+    try:
+        kit = Kit.load(options.kit)
+    except KitError as error:
+        return fail(str(error))
+    # The slope factor only scales the threshold sensitivity here
+    slope, vt = kit.nfet_n(2.0), kit.vt
+    explicit = all(len(values) == 1 for values in (options.K, options.M, options.D))
+    try:
+        if explicit:
+            acm.solve_if2(options.K[0], options.M[0], options.D[0], iterations=options.iterations)
+        grid, feasible, skipped = sweep_abstract(options, slope, vt)
+    except (acm.BracketError, acm.ConvergenceError) as error:
+        return fail(str(error))
+
+    print(f"{'K':>6} {'M':>6} {'D':>6} {'if2':>9} {'S_K':>6} {'S_M':>6} {'S_R':>6} {'S_k1':>6} {'S_Vth':>6}")
+    for point in feasible:
+        sens = point["sens"]
+        print(f"{point['K']:6.2f} {point['M']:6.0f} {point['D']:6.3f} {point['if2']:9.3e} {sens['K']:6.3f} "
+              f"{sens['M']:6.3f} {sens['R']:6.3f} {sens['k1']:6.3f} {sens['dvth12_pct_per_mv']:6.3f}")
+    _print_skipped(skipped, len(grid), len(feasible))
+    if not feasible:
+        return fail("no feasible point in the grid")
+    best = min(feasible, key=lambda point: point["worst_sensitivity"])
+    print(f"least max(|S_K|, |S_R|) = {best['worst_sensitivity']:.3f} at "
+          f"K = {best['K']:g}, M = {best['M']:g}, D = {best['D']:g}")
+    return 0
+
+
+def run_counts(options, kit, target_text):
+    explicit = all(len(values) == 1 for values in (options.n1, options.n2, options.n3, options.n4))
+    try:
+        if explicit:
+            n1, n2, n3, n4 = options.n1[0], options.n2[0], options.n3[0], options.n4[0]
+            K = options.k2 * n2 / n1
+            M = options.k1 * n2 * n3
+            D = 1.0 + (n4 / n3) * (1.0 + options.k1) / options.k1
+            acm.solve_if2(K, M, D, iterations=options.iterations)
+        grid, feasible, skipped = sweep_counts(kit, options)
+    except (acm.BracketError, acm.ConvergenceError, KitError) as error:
+        return fail(str(error))
+
+    if not feasible:
+        print_counts(feasible, skipped, len(grid), None)
+        reasons = ", ".join(f"{len(points)} {reason}" for reason, points in sorted(skipped.items()))
+        return fail(f"no feasible point among {len(grid)} ({reasons})")
+
+    chosen = min(feasible, key=lambda design: (design["core_worst"], sum(design["areas"].values())))
+    print_counts(feasible, skipped, len(grid), chosen)
+    _print_design(chosen)
+    if options.out:
+        write_design(options.out, chosen, options, target_text, len(grid), feasible, skipped, options.kit)
+        print(f"wrote {options.out}")
+    return 0
+
+
+def _print_design(design):
+    nmos, pmos = design["nmos"], design["pmos"]
+    n = design["n"]
+    print(f"chosen: K = {design['K']:g}, M = {design['M']:g}, D = {design['D']:.4g}, "
+          f"if2 = {design['if2']:.4g}, I_REF = {design['i_ref'] * 1e9:.1f} nA")
+    print(f"  NMOS unit W = {nmos['w_um']:.2f} um, L = {nmos['l_um']:.2f} um; "
+          f"M1 {n['m1']} par, M2 {n['m2']} par, M3 {n['m3']} ser, M4 {n['m4']} ser")
+    print(f"  PMOS unit W = {pmos['w_um']:.2f} um, {pmos['segments']} x L = {pmos['segment_l_um']:.0f} um, "
+          f"gm/ID = {pmos['gm_id_per_v']:.2f} /V")
+    print(f"  mismatch core {design['core_rss']:.2f} % rss, {design['core_worst']:.2f} % worst case; "
+          f"one output at low range {design['output_low']:.2f} %")
+    print(f"  supply {design['supply']['total_na']:.0f} nA at high range, "
+          f"tau0 {design['startup']['tau0_us']:.1f} us (C(VBP) {design['startup']['c_vbp_pf']:.1f} pF)")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
