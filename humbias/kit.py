@@ -29,6 +29,18 @@ CURVE_LOW = 1e-9  # A per square
 CURVE_HIGH = 1e-5
 CURVE_POINTS = 25
 
+# CORE RUN
+CORE_RUN = pathlib.Path("build/kit_core")
+CASCODE_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+CASCODE_WIDTH = 5.0
+CASCODE_LENGTH = 2.0
+# Drain of M2C in place of the PMOS diode. I_REF moves by 0.1% between 0.6 and 1.2 V
+# behind the cascode, so the exact VBP does not matter.
+MIRROR_DIODE = 0.75  # V
+START_CURRENT = 0.5e-6  # A into G1 and D3 at the first sweep point
+START_STEPS = 25
+ZERO_STATE = 1e-9  # A, I_REF below this is the off state of the loop
+
 
 class KitError(RuntimeError):
     pass
@@ -194,6 +206,105 @@ def gm_id_curve(gate, current, squares):
             "gm_id_per_v": [float(value) for value in values]}
 
 
+# CORE CHARACTERISATION
+
+def _series(lines, name, top, gate, bottom, count, width, length):
+    node = top
+    for index in range(count - 1, -1, -1):
+        below = bottom if index == 0 else f"s{name}_{index - 1}"
+        lines.append(f"X{name}_{index} {node} {gate} {below} 0 sky130_fd_pr__nfet_01v8 "
+                     f"L={length:g} W={width:g} nf=1 {_geometry(width)}")
+        node = below
+
+
+def write_core_deck(folder, width, length, counts, k1, k2, corner="tt", celsius=27.0):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    library = PDK_ROOT / MODEL_LIBRARY
+    cascode = f"{CASCODE_MODEL} L={CASCODE_LENGTH:g} W={CASCODE_WIDTH:g} nf=1 {_geometry(CASCODE_WIDTH)}"
+    unit = f"sky130_fd_pr__nfet_01v8 L={length:g} W={width:g} nf=1 {_geometry(width)}"
+    lines = [
+        f"* humbias core with ideal mirrors at {corner}, {celsius:g} C, unit {width:g}/{length:g}",
+        f".lib {library} {corner}",
+        f".temp {celsius:g}",
+        "",
+        f"VDD vdd 0 {SUPPLY}",
+        f"VBP vbp 0 {MIRROR_DIODE:g}",
+        "VREF vbp d2 0",
+        f"F1 vdd g1 VREF {k2:g}",
+        f"F3 vdd d3 VREF {k1:g}",
+        "",
+        "* START CURRENT, SWEPT TO ZERO",
+        "ISTART vdd start 0",
+        "VSTART start g1 0",
+        "FSTART vdd d3 VSTART 1",
+        "",
+        "* M1 UNDER ITS CASCODE",
+        f"XM1C g1 d3 n1 0 {cascode}",
+    ]
+    for index in range(counts["m1"]):
+        lines.append(f"XM1_{index} n1 g1 0 0 {unit}")
+    lines += ["", "* M2 UNDER ITS CASCODE", f"XM2C d2 d3 n2 0 {cascode}"]
+    for index in range(counts["m2"]):
+        lines.append(f"XM2_{index} n2 g1 x 0 {unit}")
+    lines += ["", "* M3 DIODE AND M4 IN TRIODE, SERIES UNITS"]
+    _series(lines, "M3", "d3", "d3", "x", counts["m3"], width, length)
+    _series(lines, "M4", "x", "d3", "0", counts["m4"], width, length)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"dc ISTART {START_CURRENT:g} 0 {-START_CURRENT / START_STEPS:g}",
+        "wrdata core.dat i(VREF) v(g1) v(d3) v(x) v(n1) v(n2)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "core.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def characterise_core(folder, width, length, counts, k1, k2, corner="tt", celsius=27.0):
+    """I_REF of the NMOS core built from the unit, fed by ideal mirrors.
+
+    The start current is swept down to zero so that the last point continues
+    from the conducting state rather than the off state of the loop.
+    """
+    folder = pathlib.Path(folder)
+    if shutil.which("ngspice") is None:
+        raise KitError("ngspice is not on PATH")
+    data = folder / "core.dat"
+    data.unlink(missing_ok=True)
+    deck = write_core_deck(folder, width, length, counts, k1, k2, corner, celsius)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    (folder / "core.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not data.exists():
+        raise KitError(f"ngspice failed on {deck}, see {folder / 'core.log'}")
+
+    with open(data) as handle:
+        handle.readline()
+        table = np.atleast_2d(np.loadtxt(handle))
+    last = table[-1]
+    if abs(last[0]) > 1e-12 or table.shape[0] < START_STEPS:
+        raise KitError(f"start current sweep in {deck} stopped at {last[0]:.3g} A, not at zero")
+    i_ref = float(last[1])
+    if i_ref < ZERO_STATE:
+        raise KitError(f"core in {deck} fell to the off state (I_REF = {i_ref:.3g} A)")
+    return {
+        "i_ref": i_ref,
+        "vg1_v": float(last[2]),
+        "vd3_v": float(last[3]),
+        "vx_v": float(last[4]),
+        "vds1_v": float(last[5]),
+        "vds2_v": float(last[6] - last[4]),
+    }
+
+
 # FILE
 
 def _table(name, entry):
@@ -203,7 +314,22 @@ def _table(name, entry):
     return lines
 
 
-def write_kit(result, path):
+CORE_KEYS = ("n1", "n2", "n3", "n4", "k1", "k2")
+
+
+def _core_row(row):
+    lines = ["[[core]]"]
+    for key, value in row.items():
+        if isinstance(value, str):
+            lines.append(f'{key} = "{value}"')
+        elif isinstance(value, float):
+            lines.append(f"{key} = {value:.6g}")
+        else:
+            lines.append(f"{key} = {value}")
+    return lines
+
+
+def write_kit(result, path, core_rows=()):
     lines = [
         f"# Generated by `{COMMAND}` from ngspice on the kit, not edited by hand",
         f'library = "{MODEL_LIBRARY}"',
@@ -224,9 +350,38 @@ def write_kit(result, path):
     ]
     for entry in result["nfet"]:
         lines += _table("nfet", entry) + [""]
+    for row in sorted(core_rows, key=lambda row: tuple(row[key] for key in CORE_KEYS) + (row["l_um"],)):
+        lines += _core_row(row) + [""]
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
+
+
+def _read_core_rows(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        return []
+    try:
+        return list(tomllib.loads(path.read_text()).get("core", []))
+    except tomllib.TOMLDecodeError:
+        return []
+
+
+def record_core(path, rows):
+    """Merge core runs into the kit file, a new run replacing one of the same counts and unit."""
+    path = pathlib.Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"cannot update kit file {path}: {error}") from error
+
+    def key(row):
+        return tuple(row[name] for name in CORE_KEYS) + (round(row["w_um"], 3), round(row["l_um"], 3))
+
+    merged = {key(row): row for row in data.get("core", [])}
+    for row in rows:
+        merged[key(row)] = row
+    write_kit(data, path, merged.values())
 
 
 class Kit:
@@ -242,6 +397,8 @@ class Kit:
             self._lengths = np.array([float(row["l_um"]) for row in rows])
             self._n = np.array([float(row["n"]) for row in rows])
             self._i_sq = np.array([float(row["i_sq_na"]) for row in rows]) * 1e-9
+            self.core = [{**row, "l_um": float(row["l_um"]), "i_sq_core_na": float(row["i_sq_core_na"])}
+                         for row in data.get("core", [])]
         except (KeyError, TypeError, ValueError) as error:
             raise KitError(f"kit file is missing or has a bad field: {error}") from error
 
@@ -266,6 +423,10 @@ class Kit:
     def nfet_n(self, length):
         return self._interpolate(self._n, length)
 
+    def core_rows(self, n1, n2, n3, n4, k1, k2):
+        point = (n1, n2, n3, n4, k1, k2)
+        return [row for row in self.core if tuple(row[key] for key in CORE_KEYS) == point]
+
     def pfet_gm_id(self, density):
         """Simulated gm/ID in 1/V at a current per square in A."""
         if not self._density[0] <= density <= self._density[-1]:
@@ -288,7 +449,8 @@ def main(argv=None):
     except KitError as error:
         print(f"humbias.kit: {error}", file=sys.stderr)
         return 1
-    write_kit(result, arguments.out)
+    # Core rows come from the sizing runs and do not depend on this sweep, so keep them
+    write_kit(result, arguments.out, _read_core_rows(arguments.out))
 
     print(f"{'device':>8} {'L um':>6} {'n':>6} {'I_SQ nA':>8} {'VT0 V':>7}")
     for row in result["nfet"] + [result["pfet"]]:

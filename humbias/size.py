@@ -3,10 +3,13 @@ import itertools
 import math
 import pathlib
 import re
+import shlex
 import sys
 
+import numpy as np
+
 from humbias import acm
-from humbias.kit import DEFAULT_KIT, Kit, KitError
+from humbias.kit import CORE_RUN, DEFAULT_KIT, Kit, KitError, characterise_core, record_core
 
 COMMAND = "make size TARGET={target}"
 
@@ -23,6 +26,10 @@ SERIES_AREA_MAX = 700.0  # um2, M3 and M4 each
 IF1_MAX = 0.1  # M1 stays in weak inversion
 LENGTH_MAX = 20.0  # um, end of the kit's model bins
 GRID = 0.01  # um
+
+# CORE CLOSURE
+CORE_RUNS = 5
+CORE_TOLERANCE = 0.01
 
 # MIRROR AND OUTPUTS
 PMOS_SEGMENTS = 2
@@ -102,7 +109,7 @@ def build_parser():
     parser.add_argument("--target", type=parse_current, default=parse_current("20n"),
                         help="output unit current at low range (20n)")
     parser.add_argument("--out", help="TOML file to write")
-    parser.add_argument("--kit", default=str(DEFAULT_KIT))
+    parser.add_argument("--kit", default=str(DEFAULT_KIT), help="kit file, which --out also updates with the core runs")
     parser.add_argument("--k1", type=int, default=K1)
     parser.add_argument("--k2", type=int, default=K2)
     parser.add_argument("--n1", type=counts, default=counts(N1), help="parallel units of M1")
@@ -116,6 +123,10 @@ def build_parser():
     parser.add_argument("--m1-area", type=float, default=M1_AREA)
     parser.add_argument("--series-area-max", type=float, default=SERIES_AREA_MAX)
     parser.add_argument("--if1-max", type=float, default=IF1_MAX)
+    parser.add_argument("--core-runs", type=int, default=CORE_RUNS,
+                        help="core simulations allowed to bring I_REF within 1%% of its target, "
+                             "0 sizes from the core rows of the kit file without simulating")
+    parser.add_argument("--core-run", default=str(CORE_RUN), help="run folder of the core simulations")
     return parser
 
 
@@ -164,9 +175,13 @@ def pair_sigma(avt, area_a, area_b):
 
 # ONE POINT
 
-def evaluate(kit, options, n1, n2, n3, n4):
-    """Sized design for one set of unit counts, or (None, reason)."""
+def evaluate(kit, options, n1, n2, n3, n4, specific=None):
+    """Sized design for one set of unit counts, or (None, reason).
+
+    specific(L) gives the I_SQ the unit is sized with, the single-device figure by default.
+    """
     k1, k2, target = options.k1, options.k2, options.target
+    specific = specific or kit.nfet_i_sq
     K = k2 * n2 / n1
     M = k1 * n2 * n3
     D = 1.0 + (n4 / n3) * (1.0 + k1) / k1
@@ -181,7 +196,7 @@ def evaluate(kit, options, n1, n2, n3, n4):
     length = 2.0
     for _ in range(6):
         # I_SQ moves a little with L, so settle the unit on the kit curve
-        s2 = i_ref / (kit.nfet_i_sq(length) * if2)
+        s2 = i_ref / (specific(length) * if2)
         width, length = nmos_unit(s2, n2, unit_area)
     if length > LENGTH_MAX:
         return None, "unit longer than 20 um"
@@ -192,7 +207,7 @@ def evaluate(kit, options, n1, n2, n3, n4):
     if max(n3, n4) * unit_area > options.series_area_max:
         return None, "M3 or M4 above area limit"
 
-    i_sq = kit.nfet_i_sq(length)
+    i_sq = specific(length)
     slope = kit.nfet_n(length)
     sens = acm.sensitivities(K, M, D, k1, slope, kit.vt, if2=if2)
     pmos = pmos_unit(kit, target)
@@ -246,7 +261,8 @@ def evaluate(kit, options, n1, n2, n3, n4):
         "i_ref_model": i_sq * (n2 * width / length) * if2,
         "vx_mv": kit.vt * (acm.acm_f(M * D * if2) - acm.acm_f(M * if2)) * 1e3,
         "n": {"m1": n1, "m2": n2, "m3": n3, "m4": n4},
-        "nmos": {"w_um": width, "l_um": length, "area_um2": area, "i_sq_na": i_sq * 1e9, "slope": slope},
+        "nmos": {"w_um": width, "l_um": length, "area_um2": area, "i_sq_na": kit.nfet_i_sq(length) * 1e9,
+                 "i_sq_core_na": i_sq * 1e9, "slope": slope},
         "areas": areas,
         "pmos": pmos,
         "mirror": mirror,
@@ -260,6 +276,83 @@ def evaluate(kit, options, n1, n2, n3, n4):
         "supply": supply,
         "startup": startup,
     }, None
+
+
+# CORE CLOSURE
+
+def core_specific(kit, rows):
+    """I_SQ of the core against L, read in ln(L) from core runs and held flat outside them.
+
+    With no rows the single-device figure is returned. I_SQ of the core moves far
+    less with L than the single-device figure does, so one row is used as a constant.
+    """
+    if not rows:
+        return kit.nfet_i_sq
+    by_length = {}
+    for row in rows:
+        by_length[round(row["l_um"], 3)] = row["i_sq_core_na"] * 1e-9
+    lengths = sorted(by_length)
+    logs = np.log(lengths)
+    values = np.array([by_length[length] for length in lengths])
+    return lambda length: float(np.interp(math.log(length), logs, values))
+
+
+def close_core(kit, options, design, command):
+    """Resize the unit until the simulated core gives I_REF within CORE_TOLERANCE.
+
+    Sharma, A Design Methodology for Low Power CMOS Current Source, section 5.2.2,
+    sizes the unit from I_SQ and if2. The single-device I_SQ overstates the core's
+    by about a quarter (M3 in moderate inversion, M4 in triode, body effect of M2
+    and M3, DIBL at VDS near 0.2 V), so every run gives an I_SQ of the core,
+    I_REF / (S2 if2), and the unit is rescaled from it at constant area.
+    """
+    n = design["n"]
+    counts = (n["m1"], n["m2"], n["m3"], n["m4"])
+    stored = kit.core_rows(*counts, options.k1, options.k2)
+    fresh = []
+    folder = pathlib.Path(options.core_run)
+
+    def resize():
+        sized, reason = evaluate(kit, options, *counts, specific=core_specific(kit, stored + fresh))
+        if sized is None:
+            raise SizingError(f"core closure left the feasible region: {reason}")
+        return sized
+
+    if options.core_runs == 0:
+        sized = resize()
+        sized["core_sim"] = None
+        return sized, fresh
+
+    for run in range(options.core_runs):
+        sized = resize()
+        nmos = sized["nmos"]
+        run_folder = folder / f"run{run}"
+        simulated = characterise_core(run_folder, nmos["w_um"], nmos["l_um"], n, options.k1, options.k2)
+        s2 = n["m2"] * nmos["w_um"] / nmos["l_um"]
+        i_sq_core = simulated["i_ref"] / (s2 * sized["if2"])
+        error = simulated["i_ref"] / sized["i_ref"] - 1.0
+        fresh.append({
+            "n1": n["m1"], "n2": n["m2"], "n3": n["m3"], "n4": n["m4"],
+            "k1": options.k1, "k2": options.k2,
+            "w_um": nmos["w_um"], "l_um": nmos["l_um"], "if2": sized["if2"],
+            "i_ref_sim_na": simulated["i_ref"] * 1e9,
+            "i_sq_core_na": i_sq_core * 1e9,
+            "i_sq_na": nmos["i_sq_na"],
+            "i_sq_ratio": i_sq_core * 1e9 / nmos["i_sq_na"],
+            "command": command,
+        })
+        print(f"core run {run}: unit {nmos['w_um']:.2f}/{nmos['l_um']:.2f} um, "
+              f"I_REF = {simulated['i_ref'] * 1e9:.1f} nA ({100 * error:+.1f} %), "
+              f"I_SQ,core = {i_sq_core * 1e9:.1f} nA")
+        if abs(error) <= CORE_TOLERANCE:
+            sized["core_sim"] = {**simulated, "runs": run + 1, "folder": str(run_folder)}
+            nmos["i_sq_core_na"] = i_sq_core * 1e9
+            return sized, fresh
+
+    raise SizingError(
+        f"core I_REF still {100 * error:+.1f} % off {sized['i_ref'] * 1e9:.0f} nA after "
+        f"{options.core_runs} core runs (last unit {nmos['w_um']:.2f}/{nmos['l_um']:.2f} um, "
+        f"decks in {folder})")
 
 
 # SWEEPS
@@ -324,6 +417,7 @@ def write_design(path, design, options, target_text, grid_size, feasible, skippe
         "ref_units": REF_UNITS,
         "i_ref_na": design["i_ref"] * 1e9,
         "i_ref_model_na": design["i_ref_model"] * 1e9,
+        **({"i_ref_sim_na": design["core_sim"]["i_ref"] * 1e9} if design.get("core_sim") else {}),
         "K": design["K"], "M": design["M"], "D": design["D"],
         "k1": design["k1"], "k2": design["k2"],
         "if1": design["if1"], "if2": design["if2"], "if3": design["if3"], "if4": design["if4"],
@@ -331,8 +425,23 @@ def write_design(path, design, options, target_text, grid_size, feasible, skippe
     })
     lines += _section("nmos_unit", {
         "w_um": nmos["w_um"], "l_um": nmos["l_um"], "area_um2": nmos["area_um2"],
-        "i_sq_na": nmos["i_sq_na"], "slope": nmos["slope"],
+        "i_sq_na": nmos["i_sq_na"], "i_sq_core_na": nmos["i_sq_core_na"],
+        "i_sq_ratio": nmos["i_sq_core_na"] / nmos["i_sq_na"], "slope": nmos["slope"],
     })
+    simulated = design.get("core_sim")
+    if simulated:
+        lines += _section("core_sim", {
+            "runs": simulated["runs"],
+            "deck": str(pathlib.Path(simulated["folder"]) / "core.spice"),
+            "i_ref_na": simulated["i_ref"] * 1e9,
+            "vg1_mv": simulated["vg1_v"] * 1e3,
+            "vd3_mv": simulated["vd3_v"] * 1e3,
+            "vx_mv": simulated["vx_v"] * 1e3,
+            "vds1_mv": simulated["vds1_v"] * 1e3,
+            "vds2_mv": simulated["vds2_v"] * 1e3,
+        })
+    else:
+        lines += _section("core_sim", {"runs": 0})
     lines += _section("core_counts", {
         "m1": n["m1"], "m1_arrangement": "parallel",
         "m2": n["m2"], "m2_arrangement": "parallel",
@@ -411,11 +520,15 @@ def fail(message):
 # MAIN
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = build_parser()
     options = parser.parse_args(argv)
+    options.command = shlex.join(["python3", "-m", "humbias.size", *argv])
     target_text = format_current(options.target)
     if options.iterations < 1:
         return fail("--iterations must be at least 1")
+    if options.core_runs < 0:
+        return fail("--core-runs must not be negative")
 
     abstract = [options.K, options.M, options.D]
     if any(value is not None for value in abstract):
@@ -481,10 +594,22 @@ def run_counts(options, kit, target_text):
 
     chosen = min(feasible, key=lambda design: (design["core_worst"], sum(design["areas"].values())))
     print_counts(feasible, skipped, len(grid), chosen)
-    _print_design(chosen)
+
+    # The sweep sizes every point from the single device, the chosen one is closed on the core
+    try:
+        final, rows = close_core(kit, options, chosen, options.command)
+    except (SizingError, KitError) as error:
+        return fail(str(error))
+    _print_design(final)
     if options.out:
-        write_design(options.out, chosen, options, target_text, len(grid), feasible, skipped, options.kit)
+        write_design(options.out, final, options, target_text, len(grid), feasible, skipped, options.kit)
         print(f"wrote {options.out}")
+        if rows:
+            try:
+                record_core(options.kit, rows)
+            except KitError as error:
+                return fail(str(error))
+            print(f"recorded {len(rows)} core runs in {options.kit}")
     return 0
 
 
@@ -495,6 +620,12 @@ def _print_design(design):
           f"if2 = {design['if2']:.4g}, I_REF = {design['i_ref'] * 1e9:.1f} nA")
     print(f"  NMOS unit W = {nmos['w_um']:.2f} um, L = {nmos['l_um']:.2f} um; "
           f"M1 {n['m1']} par, M2 {n['m2']} par, M3 {n['m3']} ser, M4 {n['m4']} ser")
+    simulated = design.get("core_sim")
+    if simulated:
+        print(f"  core simulated I_REF = {simulated['i_ref'] * 1e9:.1f} nA, I_SQ,core = "
+              f"{nmos['i_sq_core_na']:.1f} nA ({nmos['i_sq_core_na'] / nmos['i_sq_na']:.3f} of the single device)")
+    else:
+        print(f"  core not simulated, unit sized with I_SQ = {nmos['i_sq_core_na']:.1f} nA")
     print(f"  PMOS unit W = {pmos['w_um']:.2f} um, {pmos['segments']} x L = {pmos['segment_l_um']:.0f} um, "
           f"gm/ID = {pmos['gm_id_per_v']:.2f} /V")
     print(f"  mismatch core {design['core_rss']:.2f} % rss, {design['core_worst']:.2f} % worst case; "

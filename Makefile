@@ -1,0 +1,57 @@
+PYTHON ?= python3
+CORNER ?= tt
+TARGET ?= 20n
+CONFIG := signoff/humbias.toml
+
+CELLS := humbias_core humbias_mirror humbias_startup humbias_outbank
+BENCHES := lo hi line swing startup supply function drift
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all schematic netlist kit size bench mc test clean
+
+all: netlist
+
+# SCHEMATICS AND NETLISTS
+schematic: xschem/humbias_outbank.sch
+
+xschem/humbias_outbank.sch: xschem/humbias_outbank.py design/humbias_units.toml
+	$(PYTHON) xschem/humbias_outbank.py > $@.new && mv $@.new $@
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# SIZING
+kit:
+	$(PYTHON) -m humbias.kit --corner tt --out design/kit_tt.toml
+
+size:
+	$(PYTHON) -m humbias.size --target $(TARGET) --out design/humbias_units.toml
+
+# BENCHES
+bench: netlist
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+mc: netlist
+	signoff sim $(CONFIG) lo --corner tt --samples 30
+	signoff sim $(CONFIG) hi --corner tt --samples 30
+
+# TESTS
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit existed. Each finding came with a failing case worked by hand, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow start-up. At ss, 0 C, low range, tau0 = C(VBP)/gm was above 40 us once the 36 group-B mirror units in triode were counted, and a release at one third of the final current left 5.6 to 7.5 tau0 of trajectory, so outputs reached 5% 270 to 400 us after the ramp against 200 us.
+     - blocks startup
+     - I_REF raised to 12 units (240 nA), PMOS unit at an inversion level near 10, injector released at two thirds of the final current or later, tau0 budget of 25 us counting triode gates. The sizing tool reports tau0.
+     - startup bench at every corner, 10 us and 1 ms ramps, both ranges, printing t5_us and release_pct
+   * - R2
+     - Lock-up after re-enable. With VBC parked at VDD in power-down, EN 1 to 0 to 1 left every cascode off and the VBC sink unfed, so all outputs stayed at zero. A power-up from 0 V hides it.
+     - blocks function
+     - VBC parks at VSS in power-down. The VBC sink is fed from an uncascoded unit on VBP. The start-up sense reads G1 through an NMOS copy of M1.
+     - function bench (EN 1, 0, 1) at every corner and both ranges, printing err_reen_pct
+   * - R3
+     - Branch-2 headroom. At ss, 1.62 V, 0 C, VBP is near 0.5 V, too low to hold VDS2 at VGS1 with M2C saturated, so I_REF followed VDD through M2's Early voltage at 2 to 5 %/V.
+     - blocks line_sensitivity at ss
+     - M1C and M2C on one gate line from the core, holding VDS1 and VDS2 near 0.15 to 0.25 V.
+     - lo and line benches print vds1_v, vds2_v and vds2_minus_vds1_mv; line runs at every corner
+   * - R4
+     - PMOS unit beyond the model bins. A 100 um2 unit in one device needs L of 40 to 60 um, and every 01v8 bin ends at L = 20.2 um, so one such device voids the run.
+     - blocks CI
+     - Every PMOS unit is two 20 um segments in series. No device written by the sizing tool or drawn in a schematic is longer than 20 um.
+     - tests in test_size.py and test_netlist.py
+   * - R5
+     - Sweep points with no root. G tends to ln(D/K) at low current, so D >= K has no sign change (K = 8, D = 9), and a small M fails at the top. A tool that stops at every bracket failure aborts its own sweep, and one that skips silently hides garbled input.
+     - blocks CI
+     - The sweep checks the bracket first, then skips and counts the point. An explicit point that does not bracket, a bisection that does not converge and a sweep with no feasible point stop the tool with an error.
+     - tests in test_acm.py and test_size.py
+   * - R6
+     - Group-B leakage. At 0.2 nA per off cascode, the leakage and its rise with VDD gave about 5 %/V at ff, 70 C, low range, on its own.
+     - can block line_sensitivity
+     - At most 10 pA per off group-B cascode at ff, 70 C. Each group-B cascode is a stack of two 4/2 segments.
+     - line bench prints group_b0_pa to group_b3_pa at every corner
+   * - R7
+     - The drawn array was never held to DRC and LVS, because the only configuration is of kind models.
+     - blocks CI once drawn
+     - The array gets a configuration of kind analog of its own with DRC, LVS and extraction, and the models configuration simulates its extracted netlist.
+     - not built yet, listed in signoff/pending under layout
+   * - S1
+     - The output bank stays schematic. Only core and mirror were to be drawn and extracted, so hi_spread and output_swing, which come from the output units and their cascodes, could pass with no extracted output device.
+     - binding rows judged on the wrong netlist
+     - The array's first floorplan holds the 40 output mirror units and their cascodes beside core and mirror, and goes through DRC, LVS and extraction with them. Binding rows stay pending until they run on that extracted netlist.
+     - not built yet, listed in signoff/pending under layout
