@@ -1,6 +1,7 @@
 import math
 
 import pytest
+from scipy.optimize import brentq
 
 from humbias import acm
 
@@ -106,3 +107,11 @@ def test_bisection_gives_up_after_its_iterations():
 def test_garbled_point_is_refused(K, M, D):
     with pytest.raises(acm.BracketError):
         acm.solve_if2(K, M, D)
+
+
+# INDEPENDENT ROOT
+
+@pytest.mark.parametrize("point", [(14.0, 672.0, 5.125), (14.0, 700.0, 3.7), (20.0, 300.0, 2.0)])
+def test_bisection_agrees_with_brent(point):
+    reference = math.exp(brentq(lambda x: acm.core_g(math.exp(x), *point), math.log(1e-8), math.log(1e4), xtol=1e-14))
+    assert acm.solve_if2(*point) == pytest.approx(reference, rel=1e-9)
