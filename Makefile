@@ -46,6 +46,8 @@ mc: netlist
 
 # TESTS
 test: netlist
+	$(MAKE) size
+	@git diff --quiet -- design || { echo "design/ differs from what make size writes"; git diff --stat -- design; exit 1; }
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
