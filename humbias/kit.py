@@ -363,8 +363,8 @@ def _read_core_rows(path):
         return []
     try:
         return list(tomllib.loads(path.read_text()).get("core", []))
-    except tomllib.TOMLDecodeError:
-        return []
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"kit file {path} is not valid TOML, so its core rows can't be kept: {error}") from error
 
 
 def record_core(path, rows):
@@ -450,7 +450,11 @@ def main(argv=None):
         print(f"humbias.kit: {error}", file=sys.stderr)
         return 1
     # Core rows come from the sizing runs and do not depend on this sweep, so keep them
-    write_kit(result, arguments.out, _read_core_rows(arguments.out))
+    try:
+        write_kit(result, arguments.out, _read_core_rows(arguments.out))
+    except KitError as error:
+        print(f"humbias.kit: {error}", file=sys.stderr)
+        return 1
 
     print(f"{'device':>8} {'L um':>6} {'n':>6} {'I_SQ nA':>8} {'VT0 V':>7}")
     for row in result["nfet"] + [result["pfet"]]:
