@@ -87,33 +87,40 @@ def write_deck(folder, corner, celsius):
 
     nfet_vectors = " ".join(f"i(VDN{index})" for index in range(len(NFET_LENGTHS)))
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
+        *CONTROL_START,
         f"dc VG 0 {SUPPLY} {SWEEP_STEP}",
         f"wrdata nfet.dat {nfet_vectors}",
         f"dc VGP {SUPPLY} 0 -{SWEEP_STEP}",
         "wrdata pfet.dat i(VDP)",
-        "quit",
-        ".endc",
-        ".end",
+        *CONTROL_END,
     ]
     deck = folder / "kit.spice"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def run_ngspice(folder, deck):
+# NGSPICE
+CONTROL_START = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+CONTROL_END = ["quit", ".endc", ".end"]
+
+
+def check_ngspice():
     if shutil.which("ngspice") is None:
         raise KitError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    (folder / "kit.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "pfet.dat").exists():
-        raise KitError(f"ngspice failed on {deck}, see {folder / 'kit.log'}")
+
+
+def run_ngspice(deck, output, timeout):
+    """Run a deck in its folder; the log sits beside it, and the run must write output."""
+    check_ngspice()
+    output = deck.parent / output
+    output.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                            capture_output=True, text=True, timeout=timeout)
+    log = deck.with_suffix(".log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not output.exists():
+        raise KitError(f"ngspice failed on {deck}, see {log}")
+    return output
 
 
 # EXTRACTION
@@ -170,7 +177,7 @@ def _read_columns(path):
 
 def characterise(folder, corner="tt", celsius=27.0):
     deck = write_deck(folder, corner, celsius)
-    run_ngspice(folder, deck)
+    run_ngspice(deck, "pfet.dat", timeout=600)
     vt = acm.thermal_voltage(celsius)
 
     gate, currents = _read_columns(folder / "nfet.dat")
@@ -251,17 +258,10 @@ def write_core_deck(folder, width, length, counts, k1, k2, corner="tt", celsius=
     _series(lines, "M3", "d3", "d3", "x", counts["m3"], width, length)
     _series(lines, "M4", "x", "d3", "0", counts["m4"], width, length)
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
+        *CONTROL_START,
         f"dc ISTART {START_CURRENT:g} 0 {-START_CURRENT / START_STEPS:g}",
         "wrdata core.dat i(VREF) v(g1) v(d3) v(x) v(n1) v(n2)",
-        "quit",
-        ".endc",
-        ".end",
+        *CONTROL_END,
     ]
     deck = folder / "core.spice"
     deck.write_text("\n".join(lines) + "\n")
@@ -274,17 +274,9 @@ def characterise_core(folder, width, length, counts, k1, k2, corner="tt", celsiu
     The start current is swept down to zero so that the last point continues
     from the conducting state rather than the off state of the loop.
     """
-    folder = pathlib.Path(folder)
-    if shutil.which("ngspice") is None:
-        raise KitError("ngspice is not on PATH")
-    data = folder / "core.dat"
-    data.unlink(missing_ok=True)
-    deck = write_core_deck(folder, width, length, counts, k1, k2, corner, celsius)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=300)
-    (folder / "core.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not data.exists():
-        raise KitError(f"ngspice failed on {deck}, see {folder / 'core.log'}")
+    check_ngspice()
+    deck = write_core_deck(pathlib.Path(folder), width, length, counts, k1, k2, corner, celsius)
+    data = run_ngspice(deck, "core.dat", timeout=300)
 
     with open(data) as handle:
         handle.readline()
