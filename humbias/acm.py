@@ -56,6 +56,13 @@ def vds_sat(i, vt):
     return vt * (math.sqrt(1.0 + i) + 3.6)
 
 
+# CORE PRODUCTS
+
+def core_products(s2_over_s1, k2, s2_over_s3, k1):
+    """K = k2 S2/S1 and M = k1 S2/S3."""
+    return k2 * s2_over_s1, k1 * s2_over_s3
+
+
 # CORE EQUATION
 
 def core_g(if2, K, M, D, shift=0.0):
@@ -141,3 +148,19 @@ def sensitivities(K, M, D, k1, slope, vt, if2=None):
 def worst_sensitivity(sens):
     """max(|S_K|, |S_R|), the figure minimised over D in section 4.4 of the same thesis."""
     return max(abs(sens["K"]), abs(sens["R"]))
+
+
+# AREA FIGURE OF MERIT
+# Sharma, A Design Methodology for Low Power CMOS Current Source, section 4.3
+
+def figure_of_merit_units(K, M, D, k1, k2):
+    """N_u, the NMOS units of a design whose M1 is one unit, not rounded."""
+    m2 = K / k2
+    m3 = k2 / k1 * M / K
+    m4 = k2 / (k1 + 1.0) * (D - 1.0) * M / K
+    return 1.0 + m2 + m3 + m4
+
+
+def area_figure_of_merit(K, M, D, k1, k2, if2):
+    """N_u times if1, which is L_u at fixed W_u, I_SQ and I_D1."""
+    return figure_of_merit_units(K, M, D, k1, k2) * K * if2

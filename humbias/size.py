@@ -173,6 +173,13 @@ def pair_sigma(avt, area_a, area_b):
     return avt * math.sqrt(1.0 / area_a + 1.0 / area_b)
 
 
+def core_point(n1, n2, n3, n4, k1, k2):
+    """K, M and D of parallel M1 and M2 units and series M3 and M4 units."""
+    K, M = acm.core_products(n2 / n1, k2, n2 * n3, k1)
+    D = 1.0 + (n4 / n3) * (1.0 + k1) / k1
+    return K, M, D
+
+
 # ONE POINT
 
 def evaluate(kit, options, n1, n2, n3, n4, specific=None):
@@ -182,9 +189,7 @@ def evaluate(kit, options, n1, n2, n3, n4, specific=None):
     """
     k1, k2, target = options.k1, options.k2, options.target
     specific = specific or kit.nfet_i_sq
-    K = k2 * n2 / n1
-    M = k1 * n2 * n3
-    D = 1.0 + (n4 / n3) * (1.0 + k1) / k1
+    K, M, D = core_point(n1, n2, n3, n4, k1, k2)
     if not acm.brackets(K, M, D):
         return None, "no root"
     if2 = acm.solve_if2(K, M, D, iterations=options.iterations)
@@ -268,6 +273,8 @@ def evaluate(kit, options, n1, n2, n3, n4, specific=None):
         "mirror": mirror,
         "sens": sens,
         "worst_sensitivity": acm.worst_sensitivity(sens),
+        "afm_units": acm.figure_of_merit_units(K, M, D, k1, k2),
+        "afm": acm.area_figure_of_merit(K, M, D, k1, k2, if2),
         "mismatch": contributions,
         "core_rss": core_rss,
         "core_worst": core_worst,
@@ -380,7 +387,8 @@ def sweep_abstract(options, slope, vt):
             continue
         sens = acm.sensitivities(K, M, D, options.k1, slope, vt, if2=if2)
         feasible.append({"K": K, "M": M, "D": D, "if2": if2, "sens": sens,
-                         "worst_sensitivity": acm.worst_sensitivity(sens)})
+                         "worst_sensitivity": acm.worst_sensitivity(sens),
+                         "afm": acm.area_figure_of_merit(K, M, D, options.k1, options.k2, if2)})
     return grid, feasible, skipped
 
 
@@ -447,6 +455,8 @@ def write_design(path, design, options, target_text, grid_size, feasible, skippe
         "m2": n["m2"], "m2_arrangement": "parallel",
         "m3": n["m3"], "m3_arrangement": "series",
         "m4": n["m4"], "m4_arrangement": "series",
+        "afm_units": design["afm_units"],
+        "afm": design["afm"],
     })
     lines += _section("core_area_um2", design["areas"])
     lines += _section("pmos_unit", {
@@ -491,13 +501,13 @@ def write_design(path, design, options, target_text, grid_size, feasible, skippe
 
 def print_counts(feasible, skipped, grid_size, chosen):
     print(f"{'n1':>3} {'n2':>4} {'n3':>3} {'n4':>3} {'K':>6} {'M':>6} {'D':>6} {'if2':>9} "
-          f"{'S_K':>6} {'S_R':>6} {'S_Vth':>6} {'rss %':>6} {'worst %':>7}")
+          f"{'S_K':>6} {'S_R':>6} {'S_Vth':>6} {'AFM':>6} {'rss %':>6} {'worst %':>7}")
     for design in feasible:
         n = design["n"]
         mark = " <" if design is chosen else ""
         print(f"{n['m1']:3d} {n['m2']:4d} {n['m3']:3d} {n['m4']:3d} {design['K']:6.2f} {design['M']:6.0f} "
               f"{design['D']:6.3f} {design['if2']:9.3e} {design['sens']['K']:6.3f} {design['sens']['R']:6.3f} "
-              f"{design['sens']['dvth12_pct_per_mv']:6.3f} {design['core_rss']:6.3f} {design['core_worst']:7.3f}{mark}")
+              f"{design['sens']['dvth12_pct_per_mv']:6.3f} {design['afm']:6.2f} {design['core_rss']:6.3f} {design['core_worst']:7.3f}{mark}")
     _print_skipped(skipped, grid_size, len(feasible))
 
 
@@ -560,11 +570,11 @@ def run_abstract(options):
     except (acm.BracketError, acm.ConvergenceError) as error:
         return fail(str(error))
 
-    print(f"{'K':>6} {'M':>6} {'D':>6} {'if2':>9} {'S_K':>6} {'S_M':>6} {'S_R':>6} {'S_k1':>6} {'S_Vth':>6}")
+    print(f"{'K':>6} {'M':>6} {'D':>6} {'if2':>9} {'S_K':>6} {'S_M':>6} {'S_R':>6} {'S_k1':>6} {'S_Vth':>6} {'AFM':>6}")
     for point in feasible:
         sens = point["sens"]
         print(f"{point['K']:6.2f} {point['M']:6.0f} {point['D']:6.3f} {point['if2']:9.3e} {sens['K']:6.3f} "
-              f"{sens['M']:6.3f} {sens['R']:6.3f} {sens['k1']:6.3f} {sens['dvth12_pct_per_mv']:6.3f}")
+              f"{sens['M']:6.3f} {sens['R']:6.3f} {sens['k1']:6.3f} {sens['dvth12_pct_per_mv']:6.3f} {point['afm']:6.2f}")
     _print_skipped(skipped, len(grid), len(feasible))
     if not feasible:
         return fail("no feasible point in the grid")
@@ -578,11 +588,8 @@ def run_counts(options, kit, target_text):
     explicit = all(len(values) == 1 for values in (options.n1, options.n2, options.n3, options.n4))
     try:
         if explicit:
-            n1, n2, n3, n4 = options.n1[0], options.n2[0], options.n3[0], options.n4[0]
-            K = options.k2 * n2 / n1
-            M = options.k1 * n2 * n3
-            D = 1.0 + (n4 / n3) * (1.0 + options.k1) / options.k1
-            acm.solve_if2(K, M, D, iterations=options.iterations)
+            point = core_point(options.n1[0], options.n2[0], options.n3[0], options.n4[0], options.k1, options.k2)
+            acm.solve_if2(*point, iterations=options.iterations)
         grid, feasible, skipped = sweep_counts(kit, options)
     except (acm.BracketError, acm.ConvergenceError, KitError) as error:
         return fail(str(error))
@@ -628,6 +635,7 @@ def _print_design(design):
         print(f"  core not simulated, unit sized with I_SQ = {nmos['i_sq_core_na']:.1f} nA")
     print(f"  PMOS unit W = {pmos['w_um']:.2f} um, {pmos['segments']} x L = {pmos['segment_l_um']:.0f} um, "
           f"gm/ID = {pmos['gm_id_per_v']:.2f} /V")
+    print(f"  area figure of merit {design['afm']:.3g} ({design['afm_units']:.4g} units with M1 as one)")
     print(f"  mismatch core {design['core_rss']:.2f} % rss, {design['core_worst']:.2f} % worst case; "
           f"one output at low range {design['output_low']:.2f} %")
     print(f"  supply {design['supply']['total_na']:.0f} nA at high range, "

@@ -34,13 +34,24 @@ def test_derivative_of_g():
 
 # THESIS DESIGN EXAMPLE
 
+def test_thesis_example_products():
+    assert acm.core_products(14, 1, 84, 8) == (14, 672)
+
+
 def test_thesis_example_root():
-    K = 1 * 14
-    M = 8 * 84
-    assert (K, M) == (14, 672)
+    K, M = acm.core_products(14, 1, 84, 8)
     if2 = acm.solve_if2(K, M, 5.125)
     assert if2 == pytest.approx(0.0024, rel=0.05)
     assert abs(acm.core_g(if2, K, M, 5.125)) < 1e-9
+
+
+def test_thesis_example_area_figure_of_merit():
+    # Table 5.3 of Sharma, A Design Methodology for Low Power CMOS Current Source, lists 1.55.
+    # Its equations 4.29 to 4.34 give 43 units and 1.49 at the solved if2.
+    K, M = acm.core_products(14, 1, 84, 8)
+    if2 = acm.solve_if2(K, M, 5.125)
+    assert acm.figure_of_merit_units(K, M, 5.125, 8, 1) == pytest.approx(43.0)
+    assert acm.area_figure_of_merit(K, M, 5.125, 8, 1, if2) == pytest.approx(1.55, rel=0.05)
 
 
 def test_thesis_example_sensitivities():

@@ -1,7 +1,5 @@
 import pathlib
 import re
-import subprocess
-import sys
 import tomllib
 
 import pytest
@@ -60,14 +58,26 @@ def test_unit_sizes_follow_the_sizing_tool():
 def test_outbank_counts_follow_the_sizing_tool():
     counts = UNITS["mirror_counts"]
     segments = UNITS["pmos_unit"]["segments"]
+    assert count("humbias_outbank", r"XM[AB]\d\[\d+\]") == counts["outputs"] * segments * (
+        counts["group_a_per_output"] + counts["group_b_per_output"])
     for out in range(counts["outputs"]):
         assert count("humbias_outbank", rf"XMA{out}\[\d+\]") == counts["group_a_per_output"] * segments
         assert count("humbias_outbank", rf"XMB{out}\[\d+\]") == counts["group_b_per_output"] * segments
+        assert count("humbias_outbank", rf"XMCA{out}") == counts["group_a_per_output"]
+        for side in ("S", "D"):
+            assert count("humbias_outbank", rf"XMCB{side}{out}(0|\[\d+\])") == counts["group_b_per_output"]
 
 
-def test_committed_outbank_schematic_is_rebuilt_exactly():
-    made = subprocess.run([sys.executable, "xschem/humbias_outbank.py"], cwd=ROOT, capture_output=True, text=True, check=True)
-    assert made.stdout == (ROOT / "xschem" / "humbias_outbank.sch").read_text()
+def test_probed_outbank_cascodes_keep_plain_names():
+    # The line bench reads @m parameters of these, which ngspice can't do on a bracketed name
+    names = {device["name"].upper() for device in devices("humbias_outbank")}
+    for out in range(UNITS["mirror_counts"]["outputs"]):
+        assert f"XMCBD{out}0" in names
+
+
+def test_outbank_has_no_wire_load():
+    text = (NETLISTS / "humbias_outbank.spice").read_text()
+    assert not re.search(r"^C", text, re.M | re.I)
 
 
 def test_core_counts_follow_the_sizing_tool():

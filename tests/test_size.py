@@ -118,6 +118,20 @@ def test_written_design(tmp_path):
     assert design["nmos_unit"]["area_um2"] * counts["m1"] >= 250.0 * 0.99
     assert design["mirror_counts"]["total"] == 12 + 12 + 24 + 40 + 1
     assert design["sweep"]["infeasible"] == design["sweep"]["points"] - design["sweep"]["feasible"]
+    assert counts["afm"] == pytest.approx(counts["afm_units"] * core["if1"], rel=1e-5)
+
+
+def test_core_point_goes_through_the_products(monkeypatch):
+    calls = []
+    original = acm.core_products
+
+    def products(*arguments):
+        calls.append(arguments)
+        return original(*arguments)
+
+    monkeypatch.setattr(acm, "core_products", products)
+    assert size.core_point(5, 70, 5, 9, 2, 1) == (14, 700, pytest.approx(3.7))
+    assert calls == [(14, 1, 350, 2)]
 
 
 def test_committed_unit_follows_from_the_core_rows(tmp_path):
@@ -169,8 +183,7 @@ def test_characterisation_reproduces_the_committed_kit(tmp_path):
 
 def _stand_in(i_sq_core):
     def simulate(folder, width, length, counts, k1, k2):
-        if2 = acm.solve_if2(k2 * counts["m2"] / counts["m1"], k1 * counts["m2"] * counts["m3"],
-                            1 + counts["m4"] / counts["m3"] * (1 + k1) / k1)
+        if2 = acm.solve_if2(*size.core_point(counts["m1"], counts["m2"], counts["m3"], counts["m4"], k1, k2))
         i_ref = i_sq_core(length) * counts["m2"] * width / length * if2
         return {"i_ref": i_ref, "vg1_v": 0.43, "vd3_v": 0.71, "vx_v": 0.08, "vds1_v": 0.26, "vds2_v": 0.18}
     return simulate
