@@ -3,28 +3,25 @@ CORNER ?= tt
 TARGET ?= 20n
 CONFIG := signoff/humbias.toml
 
-CELLS := humbias_core humbias_mirror humbias_startup humbias_outbank
+CELLS := humbias_core humbias_mirror humbias_outbank humbias_array humbias_startup
 BENCHES := lo hi line swing startup supply function drift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all schematic netlist kit size bench mc test clean
+.PHONY: all netlist kit size bench mc test clean
 
 all: netlist
 
-# SCHEMATICS AND NETLISTS
-schematic: xschem/humbias_outbank.sch
-
-xschem/humbias_outbank.sch: xschem/humbias_outbank.py design/humbias_units.toml
-	$(PYTHON) xschem/humbias_outbank.py > $@.new && mv $@.new $@
-
+# NETLISTS
 netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/xschem/humbias_array.spice: xschem/humbias_core.sch xschem/humbias_mirror.sch xschem/humbias_outbank.sch
 
 # SIZING
 kit:

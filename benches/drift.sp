@@ -1,28 +1,12 @@
 humbias low-range drift over temperature
-.include humbias_load.spice
-.include ../spice/humbias_ctrl.spice
-.include ../spice/humbias_array.spice
-.include ../spice/humbias.spice
+.include humbias_harness.spice
 
 .param tramp=10u
 
-* SUPPLY AND PINS
+* STIMULUS
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply VDD 1
-ren VDD EN 10k
-rrange RANGE 0 10k
-
-xdut VDD 0 EN RANGE IOUT0 IOUT1 IOUT2 IOUT3 humbias
-
-* RECEIVER LOADS
-vsense0 IOUT0 load0 0
-vsense1 IOUT1 load1 0
-vsense2 IOUT2 load2 0
-vsense3 IOUT3 load3 0
-xload0 load0 0 humbias_load
-xload1 load1 0 humbias_load
-xload2 load2 0 humbias_load
-xload3 load3 0 humbias_load
+ven ensrc 0 pwl(0 0 {tramp} {vdd})
+vrange rangesrc 0 0
 
 .control
 option temp=0

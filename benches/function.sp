@@ -1,31 +1,13 @@
 humbias function through power-up, disable and re-enable
-.include humbias_load.spice
-.include ../spice/humbias_ctrl.spice
-.include ../spice/humbias_array.spice
-.include ../spice/humbias.spice
+.include humbias_harness.spice
 
 .param tramp=10u range_hi=0
 
-* SUPPLY AND PINS
+* STIMULUS
 * EN follows the supply, falls at 400 us and rises again at 500 us, with 10 ns edges.
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply VDD 1
 ven ensrc 0 pwl(0 0 {tramp} {vdd} 400u {vdd} 400.01u 0 500u 0 500.01u {vdd})
-ren ensrc EN 10k
 vrange rangesrc 0 pwl(0 0 {tramp} {vdd*range_hi})
-rrange rangesrc RANGE 10k
-
-xdut VDD 0 EN RANGE IOUT0 IOUT1 IOUT2 IOUT3 humbias
-
-* RECEIVER LOADS
-vsense0 IOUT0 load0 0
-vsense1 IOUT1 load1 0
-vsense2 IOUT2 load2 0
-vsense3 IOUT3 load3 0
-xload0 load0 0 humbias_load
-xload1 load1 0 humbias_load
-xload2 load2 0 humbias_load
-xload3 load3 0 humbias_load
 
 .tran 1u 900u
 

@@ -1,28 +1,12 @@
 humbias low-range output current
-.include humbias_load.spice
-.include ../spice/humbias_ctrl.spice
-.include ../spice/humbias_array.spice
-.include ../spice/humbias.spice
+.include humbias_harness.spice
 
 .param tramp=10u
 
-* SUPPLY AND PINS
+* STIMULUS
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply VDD 1
-ren VDD EN 10k
-rrange RANGE 0 10k
-
-xdut VDD 0 EN RANGE IOUT0 IOUT1 IOUT2 IOUT3 humbias
-
-* RECEIVER LOADS
-vsense0 IOUT0 load0 0
-vsense1 IOUT1 load1 0
-vsense2 IOUT2 load2 0
-vsense3 IOUT3 load3 0
-xload0 load0 0 humbias_load
-xload1 load1 0 humbias_load
-xload2 load2 0 humbias_load
-xload3 load3 0 humbias_load
+ven ensrc 0 pwl(0 0 {tramp} {vdd})
+vrange rangesrc 0 0
 
 .tran 1u 500u
 
@@ -41,14 +25,4 @@ xload3 load3 0 humbias_load
 .meas tran vds2_v avg par('v(xdut.xarray.xcore.n2)-v(xdut.xarray.xcore.x)') from=400u to=500u
 .meas tran vds2_minus_vds1_mv param='(vds2_v-vds1_v)*1000'
 
-* CASCODE MARGIN
-.control
-save all @m.xdut.xarray.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xarray.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xarray.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xarray.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-run
-let margin = @m.xdut.xarray.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xdut.xarray.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-meas tran m1c_margin_v avg margin from=400u to=500u
-let margin = @m.xdut.xarray.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xdut.xarray.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-meas tran m2c_margin_v avg margin from=400u to=500u
-quit
-.endc
 .end

@@ -1,29 +1,12 @@
 humbias start-up from a supply ramp
-.include humbias_load.spice
-.include ../spice/humbias_ctrl.spice
-.include ../spice/humbias_array.spice
-.include ../spice/humbias.spice
+.include humbias_harness.spice
 
 .param tramp=10u range_hi=0
 
-* SUPPLY AND PINS
+* STIMULUS
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply VDD 1
-ren VDD EN 10k
+ven ensrc 0 pwl(0 0 {tramp} {vdd})
 vrange rangesrc 0 pwl(0 0 {tramp} {vdd*range_hi})
-rrange rangesrc RANGE 10k
-
-xdut VDD 0 EN RANGE IOUT0 IOUT1 IOUT2 IOUT3 humbias
-
-* RECEIVER LOADS
-vsense0 IOUT0 load0 0
-vsense1 IOUT1 load1 0
-vsense2 IOUT2 load2 0
-vsense3 IOUT3 load3 0
-xload0 load0 0 humbias_load
-xload1 load1 0 humbias_load
-xload2 load2 0 humbias_load
-xload3 load3 0 humbias_load
 
 .tran 1u {tramp+800u}
 

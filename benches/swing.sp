@@ -1,24 +1,14 @@
 humbias output current against output voltage
-.include ../spice/humbias_ctrl.spice
-.include ../spice/humbias_array.spice
-.include ../spice/humbias.spice
+.include humbias_harness.spice
 
 .param tramp=10u
 
-* SUPPLY AND PINS
+* STIMULUS
+* Each output is held at 0.3 V, then moved slowly to VDD - 0.4 V. The forcing source also feeds
+* the receiver diode, so the sense source still reads the output's own current.
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
-rsupply supply VDD 1
-ren VDD EN 10k
-rrange VDD RANGE 10k
-
-xdut VDD 0 EN RANGE IOUT0 IOUT1 IOUT2 IOUT3 humbias
-
-* FORCED OUTPUTS
-* Each output is held at 0.3 V, then moved slowly to VDD - 0.4 V.
-vsense0 IOUT0 out0 0
-vsense1 IOUT1 out1 0
-vsense2 IOUT2 out2 0
-vsense3 IOUT3 out3 0
+ven ensrc 0 pwl(0 0 {tramp} {vdd})
+vrange rangesrc 0 pwl(0 0 {tramp} {vdd})
 vforce0 out0 0 pwl(0 0.3 400u 0.3 450u {vdd-0.4})
 vforce1 out1 0 pwl(0 0.3 400u 0.3 450u {vdd-0.4})
 vforce2 out2 0 pwl(0 0.3 400u 0.3 450u {vdd-0.4})

@@ -174,20 +174,3 @@ C {devices/lab_pin.sym} 460 70 0 1 {name=l29 lab=D3}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l30 lab=PD}
 C {devices/lab_pin.sym} 460 130 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 460 100 0 1 {name=l32 lab=VSS}
-
-T {WIRE LOADS} 720 -120 0 0 0.3 0.3 {}
-C {devices/capa.sym} 760 -40 0 0 {name=CG1
-m=1
-value=0.3p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 760 -70 0 1 {name=l33 lab=G1}
-C {devices/lab_pin.sym} 760 -10 0 1 {name=l34 lab=VSS}
-C {devices/capa.sym} 860 -40 0 0 {name=CD3
-m=1
-value=0.3p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 860 -70 0 1 {name=l35 lab=D3}
-C {devices/lab_pin.sym} 860 -10 0 1 {name=l36 lab=VSS}
-T {estimated, across the array} 720 20 0 0 0.2 0.2 {}

@@ -365,20 +365,3 @@ C {devices/lab_pin.sym} 700 290 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 700 260 0 1 {name=l68 lab=VSS}
 T {VBC parks low, so every cascode is on
 when VBP comes back down after power-down} 780 130 0 0 0.2 0.2 {}
-
-T {WIRE LOADS} 1040 -60 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1080 20 0 0 {name=CVBP
-m=1
-value=2p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1080 -10 0 1 {name=l69 lab=VBP}
-C {devices/lab_pin.sym} 1080 50 0 1 {name=l70 lab=VSS}
-C {devices/capa.sym} 1180 20 0 0 {name=CVBC
-m=1
-value=0.5p
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1180 -10 0 1 {name=l71 lab=VBC}
-C {devices/lab_pin.sym} 1180 50 0 1 {name=l72 lab=VSS}
-T {estimated, array and output bank} 1040 80 0 0 0.2 0.2 {}
