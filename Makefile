@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist kit size bench mc test clean
+.PHONY: all netlist kit size bench mc diag crossings test clean
 
 all: netlist
 
@@ -22,6 +22,22 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 build/xschem/humbias_array.spice: xschem/humbias_core.sch xschem/humbias_mirror.sch xschem/humbias_outbank.sch
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+# Magic exits 0 even when the script stops on an error, so the GDS itself is checked.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/humbias_array.gds
+	$(MAGIC) layout/humbias_array.tcl > build/layout/humbias_array.log 2>&1 || { tail -20 build/layout/humbias_array.log; exit 1; }
+	@test -s build/layout/humbias_array.gds || { tail -20 build/layout/humbias_array.log; echo "Magic wrote no GDS"; exit 1; }
+	@grep '^humbias_array:' build/layout/humbias_array.log
+
+layout-png: layout
+	$(PYTHON_EXE) layout/humbias_array_png.py build/layout/humbias_array.gds doc/humbias_array.png
 
 # SIZING
 kit:
@@ -40,6 +56,14 @@ bench: netlist
 mc: netlist
 	signoff sim $(CONFIG) lo --corner tt --samples 30
 	signoff sim $(CONFIG) hi --corner tt --samples 30
+
+# RECORDS
+# Neither runs in CI. Their tables in doc/ are committed with the script that writes them.
+diag: netlist
+	$(PYTHON) benches/records.py diag --out doc/diagnostics.md
+
+crossings: netlist
+	$(PYTHON) benches/records.py crossings --out doc/crossings.md
 
 # TESTS
 test: netlist

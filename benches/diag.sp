@@ -10,7 +10,9 @@ vrange rangesrc 0 0
 
 .tran 1u 500u
 
-* CORE HEADROOM
+* GATE LINES AND CORE HEADROOM
+.meas tran vg1_v avg v(xdut.g1) from=400u to=500u
+.meas tran vsg_bp_v avg par('v(VDD)-v(xdut.vbp)') from=400u to=500u
 .meas tran vds1_v avg v(xdut.xarray.xcore.n1) from=400u to=500u
 .meas tran vds2_v avg par('v(xdut.xarray.xcore.n2)-v(xdut.xarray.xcore.x)') from=400u to=500u
 
