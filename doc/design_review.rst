@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed. Each finding came with a failing case worked by hand, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
+The plan was reviewed twice before any circuit existed, and once more, with the plan for the layout, after the first circuit had met every transistor row on the schematic. Each finding came with a failing case worked by hand, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +46,44 @@ The plan was reviewed twice before any circuit existed. Each finding came with a
      - The drawn array was never held to DRC and LVS, because the only configuration is of kind models.
      - blocks CI once drawn
      - The array gets a configuration of kind analog of its own with DRC, LVS and extraction, and the models configuration simulates its extracted netlist.
-     - not built yet, listed in signoff/pending under layout
+     - drc, lvs and pex of signoff/humbias_array.toml; the planted layout fault, which must fail lvs
    * - S1
      - The output bank stays schematic. Only core and mirror were to be drawn and extracted, so hi_spread and output_swing, which come from the output units and their cascodes, could pass with no extracted output device.
      - binding rows judged on the wrong netlist
      - The array's first floorplan holds the 40 output mirror units and their cascodes beside core and mirror, and goes through DRC, LVS and extraction with them. Binding rows stay pending until they run on that extracted netlist.
-     - not built yet, listed in signoff/pending under layout
+     - lvs of signoff/humbias_array.toml; every binding row of signoff/humbias.toml runs on the extracted array
+   * - R8
+     - Start-up overshoot. The injector let go only once the outputs were at 4.6 to 15 times their final current, and 20 to 23 times cold at 1.98 V with the kit's fs. G1 carries 75 core gates and lags VBP while the injector pulls, and the release threshold was a fixed pull-up. The release printed at half the supply understated the overshoot.
+     - degrades, risks startup at a corner
+     - The release tracks I_REF with a small fixed floor. The bench takes the release where the injector's own current falls below 5% of the final diode current.
+     - startup bench prints peak_pct and release_pct; the project's row startup_peak, at most 150% at every corner, both ramps and both ranges
+   * - R9
+     - Sense contest at the skews. Cold at 1.98 V with slow NMOS and fast PMOS, the pull-up gains on the sense unit, and a pull-up that wins keeps the injector on.
+     - can block lo_current and function
+     - Corners sf_hot and fs_cold added to the lock. The start-up redesign of R8 makes the release track I_REF.
+     - every row at the five corners; the project's row startup_mismatch, 30 samples at ss; `make crossings` at the seven other crossings, doc/crossings.md
+   * - R10
+     - Device probes on an extracted netlist. lo.sp and line.sp read @m parameters, and extraction renumbers devices, so every run on the drawn array would end on an ngspice error.
+     - blocks CI once drawn
+     - Binding benches probe nets only. VDS - VDSAT of M1C and M2C and the group-B leakage move to the diagnostic bench, which runs on the schematic.
+     - lo and line on the extracted array at every corner; `make diag`, doc/diagnostics.md
+   * - R11
+     - LVS reference. The array netlist held core and mirror with seven ports while the output bank, which is drawn with them, sat beside it at the top level.
+     - blocks the layout
+     - humbias_array is an xschem schematic of core, mirror and output bank with the ports VDD, VSS, G1, VBP, PD, PD_B, HI, HI_B and IOUT0 to IOUT3. The top level places array, start-up and control. The estimated wire loads left the three drawn cells.
+     - lvs of signoff/humbias_array.toml
+   * - R12
+     - Circular model fit. An I_SQ fitted on the array folds if2, K, M and D into one scale factor, so no fault inside the array can fail model_agreement.
+     - model_agreement can never fail
+     - I_SQ and n come from one NMOS unit at each corner, with the sizing tool's committed core ratio, and only LS and g_out are fitted.
+     - not built yet, listed in signoff/pending under model and fault_circuit_model
+   * - R13
+     - Model mismatch structure. One draw per output for every term makes the core's mismatch private to each output, so the model's spread among outputs is about 1.4% against 0.1 to 0.44% on transistors.
+     - the model misstates the main figure
+     - The core terms are drawn once a sample and shared; the unit term is drawn per output over the square root of its unit count.
+     - not built yet, listed in signoff/pending under spread
+   * - R14
+     - Sizing tool gaps. The ratios test computed K and M inside the test, the tool computed them inline twice, and the area figure of merit was missing.
+     - a required test tested nothing
+     - acm.core_products gives K and M for the tool and the test. The tool writes the area figure of merit with the unit counts.
+     - test_thesis_example_products; the thesis example's figure of merit within 5% (1.487 against 1.55) in test_acm.py

@@ -34,6 +34,10 @@ The start-up sense compares one M1 unit against a long PMOS pull-up whose gate i
 
 Vectored xschem instances netlist as names with brackets (XMCB0[3]), and ngspice can't save or measure an `@` parameter of such a device. The group-B cascodes are therefore named one by one (MCBS and MCBD, output then unit), so the line bench can read their leakage.
 
+## Array bench settled towards zero current
+
+The array alone is started by an initial condition on its gate lines instead of the start-up cell. With G1 at 0.43 V and VBP at VDD - 0.75 V the outputs read 1.36 nA at tt and 0.10 nA at ss after 500 us, and only ff reached 21.6 nA (`signoff sim` of the array bench at tt, ss and ff, first try). The mirror's gate line sits 1.00 to 1.13 V below VDD over the five corners (`make diag`), so the first guess started the PMOS side about 40 times below its final current, where the loop falls to its zero-current state. The bench now starts both lines a little beyond their final values (G1 at 0.5 V, VSG at 1.15 V), so the loop settles from above, and the outputs read 20.02, 18.87 and 21.58 nA at tt, ss and ff.
+
 ## CPU time per bench at tt
 
 We timed each bench once with `signoff sim signoff/humbias.toml BENCH --corner tt --samples 0` on an otherwise idle machine (swing at ss, its only corner). CPU seconds are user time of the whole command, which includes the kit's model load of each run.
