@@ -66,7 +66,7 @@ crossings: netlist
 	$(PYTHON) benches/records.py crossings --out doc/crossings.md
 
 # TESTS
-test: netlist
+test: netlist layout
 	$(MAKE) size
 	@git diff --quiet -- design || { echo "design/ differs from what make size writes"; git diff --stat -- design; exit 1; }
 	$(PYTHON) -m pytest -q tests

@@ -28,8 +28,8 @@ vrange rangesrc 0 pwl(0 0 10u {1.62*range_hi} 400u {1.62*range_hi} 450u {1.98*ra
 .meas tran ls_pct_per_v param='abs(high3-low3)/(high3+low3)*200/0.36'
 
 * CORE HEADROOM AT 1.62 V
-.meas tran vds1_v avg v(xdut.xarray.xcore.n1) from=300u to=400u
-.meas tran vds2_v avg par('v(xdut.xarray.xcore.n2)-v(xdut.xarray.xcore.x)') from=300u to=400u
+.meas tran vds1_v avg v(xdut.xarray.n1) from=300u to=400u
+.meas tran vds2_v avg par('v(xdut.xarray.n2)-v(xdut.xarray.x)') from=300u to=400u
 .meas tran vds2_minus_vds1_mv param='(vds2_v-vds1_v)*1000'
 
 .end

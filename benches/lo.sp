@@ -21,8 +21,8 @@ vrange rangesrc 0 0
 .meas tran iout_na param='iout3_na'
 
 * CORE HEADROOM
-.meas tran vds1_v avg v(xdut.xarray.xcore.n1) from=400u to=500u
-.meas tran vds2_v avg par('v(xdut.xarray.xcore.n2)-v(xdut.xarray.xcore.x)') from=400u to=500u
+.meas tran vds1_v avg v(xdut.xarray.n1) from=400u to=500u
+.meas tran vds2_v avg par('v(xdut.xarray.n2)-v(xdut.xarray.x)') from=400u to=500u
 .meas tran vds2_minus_vds1_mv param='(vds2_v-vds1_v)*1000'
 
 .end

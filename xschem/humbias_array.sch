@@ -25,6 +25,9 @@ C {devices/lab_pin.sym} -320 -350 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} -320 -320 0 0 {name=l3 lab=D3}
 C {devices/lab_pin.sym} -320 -290 0 0 {name=l4 lab=PD}
 C {devices/lab_pin.sym} -320 -260 0 0 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} -80 -350 0 1 {name=l24 lab=N1}
+C {devices/lab_pin.sym} -80 -320 0 1 {name=l25 lab=N2}
+C {devices/lab_pin.sym} -80 -290 0 1 {name=l26 lab=X}
 
 T {MIRROR} 80 -460 0 0 0.3 0.3 {}
 C {humbias_mirror.sym} 200 -300 0 0 {name=xmirror}

@@ -10,6 +10,11 @@ C {devices/iopin.sym} -380 -370 0 0 {name=p2 lab=D2}
 C {devices/iopin.sym} -380 -340 0 0 {name=p3 lab=D3}
 C {devices/iopin.sym} -380 -310 0 0 {name=p4 lab=PD}
 C {devices/iopin.sym} -380 -280 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -380 -250 0 0 {name=p6 lab=N1}
+C {devices/iopin.sym} -380 -220 0 0 {name=p7 lab=N2}
+C {devices/iopin.sym} -380 -190 0 0 {name=p8 lab=X}
+T {N1, N2 and X are ports, so that benches can probe
+the core headroom on the extracted array} -360 -170 0 0 0.2 0.2 {}
 
 T {BRANCH 1} -80 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 -360 0 0 {name=M1C

@@ -29,10 +29,10 @@ T {VBP} -95 4 0 0 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=VBC dir=inout}
 L 7 -120 40 -100 40 {}
 T {VBC} -95 34 0 0 0.2 0.2 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=PD dir=in}
+B 5 -122.5 67.5 -117.5 72.5 {name=PD dir=inout}
 L 7 -120 70 -100 70 {}
 T {PD} -95 64 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=PD_B dir=in}
+B 5 -122.5 97.5 -117.5 102.5 {name=PD_B dir=inout}
 L 7 -120 100 -100 100 {}
 T {PD_B} -95 94 0 0 0.2 0.2 {}
 T {@symname} -60 -150 0 0 0.25 0.25 {}
