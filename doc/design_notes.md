@@ -38,6 +38,27 @@ Vectored xschem instances netlist as names with brackets (XMCB0[3]), and ngspice
 
 The array alone is started by an initial condition on its gate lines instead of the start-up cell. With G1 at 0.43 V and VBP at VDD - 0.75 V the outputs read 1.36 nA at tt and 0.10 nA at ss after 500 us, and only ff reached 21.6 nA (`signoff sim` of the array bench at tt, ss and ff, first try). The mirror's gate line sits 1.00 to 1.13 V below VDD over the five corners (`make diag`), so the first guess started the PMOS side about 40 times below its final current, where the loop falls to its zero-current state. The bench now starts both lines a little beyond their final values (G1 at 0.5 V, VSG at 1.15 V), so the loop settles from above, and the outputs read 20.02, 18.87 and 21.58 nA at tt, ss and ff.
 
+## Layout of humbias_array
+
+The array is drawn by layout/humbias_array.tcl in one Magic run of about 14 s. These went wrong on the way to a clean `signoff run signoff/humbias_array.toml`.
+
+- The first device of the script was never placed, because gencell in batch mode needs an edit cell ("Box tool must be present"). The script now selects and edits the top cell after loading it.
+- Devices came out off centre. Magic's instance box leaves out the implants, so it differs from KLayout's. Placement now uses Magic's own box (diffusion and poly, or the n-well), and the script stops when a device's centre is off.
+- One device sat 0.5 um off, because Tcl's integer division made 5/2 equal 2. The centre check caught it, and the script divides by 2.0.
+- LVS found 182 nets against 202. The buses of the two cascode rows shared x positions, which shorted the B_CAS nets of outputs 0 and 2. The second row is shifted by 3 um, and buses are now checked for clashes in x and in height.
+- DRC gave 8952 via.5a errors, because the 0.26 um via1 is wider than the 0.23 um metal1 strips. Every via1 now has a 0.32 um metal1 pad.
+- LU.2 and LU.3 failed, with diffusion more than 15 um from a tap in arrays 170 um wide. Tap strips now run between NMOS rows 1 and 2 and rows 3 and 4, and through the PMOS array below row 0 and after rows 4, 10, 15, 20 and 26. Taps placed symmetrically about the middle NMOS row left row 4 17.7 um from both ties, so the NMOS strips sit 0.7 um off symmetry, which moves the M1 and M2 centroids 0.1 um apart.
+- Labels written as xcore/N1 were lost in the extraction of a faulty layout. Inner nets are now labelled with plain names.
+- The cell was 40,564 um2 once the taps were in, over the 40,000 um2 budget. Nets with a single terminal in a lane zone now share one lane, and pitches and margins were tightened, giving 39,359 um2.
+
+## Core probes two levels below the drawn cell
+
+With the extracted array in the models configuration, lo failed at tt with "singular matrix: check node xdut.xarray.xcore.x" and "Transient op failed". signoff rewrites a probe one level below the drawn cell to the flat name (xdut.xcore.n1 becomes xdut.xcore_n1 when the array is the DUT), but here the drawn cell is xarray inside the top level, so v(xdut.xarray.xcore.n1) was left as written, and the `.meas` with `par()` on it made a floating node. N1, N2 and X are now ports of humbias_core on nets of the array, so the benches probe v(xdut.xarray.n1), which names the same net in the schematic and in the extraction.
+
+## xschem exit code 10 beside a symbol
+
+Once humbias_core.sym and humbias_mirror.sym existed, `make netlist` stopped with exit code 10 on their schematics, though a netlist was written. The symbols gave PD and PD_B the direction in while the schematics use iopin. With the directions equal, xschem exits 0.
+
 ## CPU time per bench at tt
 
 We timed each bench once with `signoff sim signoff/humbias.toml BENCH --corner tt --samples 0` on an otherwise idle machine (swing at ss, its only corner). CPU seconds are user time of the whole command, which includes the kit's model load of each run.
