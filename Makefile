@@ -47,13 +47,13 @@ size:
 	$(PYTHON) -m humbias.size --target $(TARGET) --out design/humbias_units.toml
 
 # BENCHES
-bench: netlist
+bench: netlist layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
-mc: netlist
+mc: netlist layout
 	signoff sim $(CONFIG) lo --corner tt --samples 30
 	signoff sim $(CONFIG) hi --corner tt --samples 30
 
@@ -62,7 +62,7 @@ mc: netlist
 diag: netlist
 	$(PYTHON) benches/records.py diag --out doc/diagnostics.md
 
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) benches/records.py crossings --out doc/crossings.md
 
 # TESTS

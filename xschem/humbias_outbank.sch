@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 680 -140 0 0 {name=l118 lab=VBC_B}
 C {devices/lab_pin.sym} 720 -110 0 1 {name=l119 lab=IOUT0}
 C {devices/lab_pin.sym} 720 -140 0 1 {name=l120 lab=VDD}
 T {first cascode kept as two plain instances:
-the line bench reads the leakage of MCBD00,
+the diagnostic bench reads the leakage of MCBD00,
 and ngspice can't probe a bracketed name} 560 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -240 0 0 {name=MCBS0[8:1]
 W=4

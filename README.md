@@ -3,17 +3,21 @@
 Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 radio. A MOS-only constant-inversion-level current reference feeds four current outputs, and the RANGE pin selects 20 nA or 200 nA per output. The reference is a self-biased ACM core in which a triode NMOS (M4) takes the place of the resistor, so its current follows the sheet normalisation current I_SQ and not the threshold voltage. Its devices are integer counts of one NMOS and one PMOS unit, sized by the ACM sensitivity analysis of Sharma, *A Design Methodology for Low Power CMOS Current Source* (Chapter 4), because untrimmed output mismatch is the main figure.
 
 ```
- VDD ──────┬──────────────────────────┬───────────────────────────────┐
-           │ humbias_mirror           │ VBP, VBC                       │
-           │ cascoded PMOS, 12:12:24  ├────► humbias_outbank ──────────┼──► IOUT0..IOUT3
-           │ VBC bias                 │      4 x (1 + 9) PMOS units,   │    (each into a
-           └──┬────────┬────────┬─────┘      range at cascode gates    │     receiver diode)
-        G1 (D1)  VBP (D2)      D3                    ▲ HI, HI_B          │
-           ┌──▼────────▼────────▼─────┐              │                   │
-           │ humbias_core M1..M4,     │──► humbias_startup (senses G1)   │
-           │ cascodes M1C, M2C        │          ▲ pulls VBP             │
-           └──────────────────────────┘          │                       │
- EN, RANGE ──► humbias_ctrl (sky130_fd_sc_hd) ───┴── PD, PD_B, HI, HI_B ─┘
+                    humbias_array (drawn, one common-centroid array)
+ VDD ──────┬──────────────────────────────────────────────────────────────┐
+           │ ┌─ humbias_mirror ────────┐ VBP, VBC  ┌─ humbias_outbank ─────┐ │
+           │ │ cascoded PMOS, 12:12:24 ├──────────►│ 4 x (1 + 9) PMOS units ├─┼──► IOUT0..IOUT3
+           │ │ VBC bias                │           │ range at cascode gates │ │    (each into a
+           │ └──┬────────┬────────┬────┘           └───────────▲───────────┘ │     receiver diode)
+           │ G1 (D1) VBP (D2)    D3                            │ HI, HI_B    │
+           │ ┌──▼────────▼────────▼────┐                       │             │
+           │ │ humbias_core M1..M4,    │ N1, N2, X (probes)    │             │
+           │ │ cascodes M1C, M2C       │                       │             │
+           │ └─────────────────────────┘                       │             │
+           └───────────┬──────────┬────────────────────────────┼─────────────┘
+                    G1 │      VBP │ ▲ PD, PD_B                  │
+           humbias_startup (senses G1, pulls VBP)              │
+ EN, RANGE ──► humbias_ctrl (sky130_fd_sc_hd) ── PD, PD_B, HI, HI_B
 ```
 
 ## Ports
@@ -32,37 +36,48 @@ Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 r
 |---|---|---|
 | humbias_core | xschem/humbias_core.sch | M1 5 units in parallel, M2 70 in parallel (K = 14), M3 5 in series, M4 9 in series (D = 3.7), NMOS unit 11.34/4.41 um, cascodes M1C and M2C on D3 |
 | humbias_mirror | xschem/humbias_mirror.sch | PMOS unit of two 2.63/20 um segments, 12 units in the diode branch, 12 in branch 1, 24 in branch 3 (k1 = 2), VBC bias fed from one uncascoded unit |
-| humbias_startup | xschem/humbias_startup.sch | sense unit on G1 against a long pull-up, injector on VBP |
 | humbias_outbank | xschem/humbias_outbank.sch | per output one unit on VBC and nine on VBC_B, each under its own cascode |
-| humbias_array | spice/humbias_array.spice | core and mirror, the cell to be drawn as one common-centroid array |
+| humbias_array | xschem/humbias_array.sch, layout/humbias_array.tcl | core, mirror and output bank, drawn as one common-centroid unit array |
+| humbias_startup | xschem/humbias_startup.sch | sense unit on G1 against a G1-gated floor, injector on VBP with a hold current that a VBP copy takes over, fast pull while VBP is far from its final value |
 | humbias_ctrl | spice/humbias_ctrl.spice | PD = not EN, HI = EN and RANGE, with complements, on sky130_fd_sc_hd cells |
-| humbias | spice/humbias.spice | top level |
+| humbias | spice/humbias.spice | top level: array, start-up and control |
 
-The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), which writes design/humbias_units.toml. The output bank schematic is typed out by xschem/humbias_outbank.py from that file.
+The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), which writes design/humbias_units.toml with the area figure of merit of the thesis (Chapter 4). The start-up and the control stay schematic. Every bench includes benches/humbias_harness.spice (supply, pins, top level, receiver loads and probes) and holds only its stimulus and measurements.
+
+## Layout
+
+![humbias_array](doc/humbias_array.png)
+
+`make layout` runs layout/humbias_array.tcl in Magic, which places the kit's own devices unit by unit and wires them with straight metal2 lanes and metal3 buses, and writes build/layout/humbias_array.gds. The PMOS array (above) holds the mirror branches and the output groups in point-symmetric pairs, and the NMOS array (below) holds M1 spread through M2 and the interleaved M3 and M4 chains. Each array has a ring of dummies and a guard ring. The cell is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml`, against a budget of 40,000 um2. `make layout-png` renders the picture from the GDS.
 
 ## Results
 
-All figures are on the schematic (no layout is extracted yet), from `signoff run signoff/humbias.toml` at commit 1abaca2, whose circuit and benches are unchanged since. The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the rows of the model, the control RTL and its flow are open because those parts are not built yet.
+The figures below come from `signoff run signoff/humbias.toml` on the extracted array, with the start-up and the control simulated from their schematics (signoff prints such a mixed run as "on the schematic"). The verdict of that run is SIGNOFF OPEN: every binding row of the specification and both function rows are met at the five corners, and what is open is the project's own startup_peak row and the rows of the model, the control RTL and its flow, which are not built yet (signoff/pending).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Low-range output current | 12 to 28 nA | 18.87 to 21.58 nA | ss, ff |
-| Output sigma/mean, low range, 30 samples | at most 4% (stretch 2%) | 1.34% | tt, output 2 |
-| Spread among the four outputs, high range | at most 1.5% | 0.44% | tt, sample 12 |
-| Line sensitivity | at most 2 %/V | 0.20 %/V | ss, low range |
-| Output swing, 0.3 V to VDD - 0.4 V | at most 2% | 0.013% | ss |
-| Start-up, 200 us after the ramp | at most 5% | 0.74% | ss, low range, 10 us ramp |
-| Supply current, high range | at most 2.5 uA | 1.86 uA | tt |
-| Function through power-up, disable and re-enable | at most 10% at tt, 40% at every corner | 0.26% at tt, 7.9% | tt, ff |
-| Drift over 0 to 70 C, low range (stretch) | at most 15% | 12.1% | tt |
+| Low-range output current | 12 to 28 nA | 18.89 to 21.61 nA | ss, ff |
+| Output sigma/mean, low range, 30 samples | at most 4% (stretch 2%) | 1.48% | tt, output 3 |
+| Spread among the four outputs, high range, 30 samples | at most 1.5% | 0.48% | tt, sample 6 |
+| Line sensitivity, 1.62 to 1.98 V | at most 2 %/V | 0.40 %/V | ss, low range |
+| Output swing, 0.3 V to VDD - 0.4 V | at most 2% | 0.032% | ss |
+| Start-up, 200 us after the ramp | at most 5% | 3.49% | ss, high range, 10 us ramp |
+| Start-up peak (project's row) | at most 150% | 206.5%, missed | fs_cold, high range, 10 us ramp |
+| Start-up under mismatch, 30 samples (project's row) | at most 5% | 3.27% | ss, low range, sample 24 |
+| Supply current, high range | at most 2.5 uA | 1.85 uA | tt |
+| Function through power-up, disable and re-enable | at most 10% at tt, 40% at every corner | 0.23% at tt, 8.05% | tt, ff |
+| Drift over 0 to 70 C, low range (stretch) | at most 15% | 12.2% | tt |
+
+The array alone (`signoff run signoff/humbias_array.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, LVS (364 devices and 12 ports), extraction (6.25 pF of wiring) and its own row, 18.89 to 21.61 nA per output at tt, ss and ff with the core started from its gate lines, and it signs off with SIGNOFF PASS. Operating diagnostics on the schematic are in doc/diagnostics.md (`make diag`), and the runs at the seven other crossings of supply and temperature are in doc/crossings.md (`make crossings`). The start-up peak is missed at high range, where VBC forms after VBP has been pulled. Its attempts are in doc/attempts/.
 
 ## Use
 
-The project needs the `signoff` command on the path, with ngspice, xschem and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command on the path, with ngspice, xschem, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ```
-make bench CORNER=tt    # every bench at the typical corner
-make test               # sizing and netlist tests, signoff run, then the pending list
+make layout             # draw humbias_array (build/layout/humbias_array.gds)
+make bench CORNER=tt    # every bench at one corner, on the extracted array
+make test               # sizing and netlist tests, signoff run of both configurations, then the pending list
 ```
 
-`make size TARGET=20n` resizes the core, `make mc` runs the 30-sample mismatch benches, and `make kit` repeats the PDK characterisation. The layout, the Verilog-A model and `make layout`, `make model` and `make spread` are not built yet. signoff/pending lists them.
+`make size TARGET=20n` resizes the core, `make mc` runs the 30-sample mismatch benches, `make kit` repeats the PDK characterisation, `make diag` and `make crossings` rewrite their records in doc/, and `make layout-png` redraws doc/humbias_array.png. The Verilog-A model, `make model` and `make spread` are not built yet, and signoff/pending lists them.

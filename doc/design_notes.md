@@ -24,15 +24,29 @@ Without a switch at the top of the VBC diode stack, power-down still drew about 
 
 With nfet_01v8 cascodes gated from D3, VDS1 came out at 0.10 to 0.19 V, below 5 thermal voltages at 70 C, and raising it needed a W/L of several hundred. M1C and M2C are nfet_01v8_lvt 5/2. VDS1 is now 0.235 to 0.275 V and VDS2 0.160 to 0.189 V over the three corners. VDS2 sits V(X) below VDS1 (74 to 86 mV) because both cascodes share one gate line.
 
-The M1C margin VDS - VDSAT is only 44 mV at ff, 1.98 V, 70 C (133 mV at tt, 197 mV at ss). It holds the row today but leaves little room. A gate line a little above D3 would widen it.
+The M1C margin VDS - VDSAT is only 44 mV at ff, 1.98 V, 70 C (133 mV at tt, 197 mV at ss). At sf_hot (1.98 V, 70 C) it is 35 mV (`make diag`, doc/diagnostics.md). It holds every row but leaves little room. A gate line a little above D3 would widen it.
 
-## Injector releases after an overshoot
+## Injector released after an overshoot
 
-The start-up sense compares one M1 unit against a long PMOS pull-up whose gate is on PD. G1 lags VBP while the injector pulls, so the injector lets go only after the core has overshot. Output current at release is 4.6 to 15 times its final value with a 10 us ramp, and the loop then settles from above. The 5% point still comes 112 to 142 us after the ramp at the three corners, inside the 200 us of the startup row. A pull-up that tracks I_REF would release closer to the final current. It is not designed yet.
+The first start-up compared one M1 unit against a fixed PMOS pull-up, and G1, which carries 75 core gates, lagged VBP while the injector pulled. The injector let go only once the outputs were at 4.6 to 15 times their final current, 20 to 23 times cold at 1.98 V with fs. The start-up was redesigned as follows.
+
+- The release comparator is one M1 unit on G1 against a floor of 20 segments of 0.42/15 whose gates are on G1. The floor carries 20 to 58 nA with the core off and a tenth to a third of that at the final G1, so it fires from zero current and the sense wins well below the final current.
+- A hold current flows through the injector, and a copy of about 8 mirror units on VBP (MPW) takes it over as the mirror current grows, so the pull fades near the final current. A fast pull of 1.3 to 2.4 uA acts while a copy of about 15 units (MPB) is still weaker than a 75 nA reference.
+- The bench takes the release where the injector's own current falls below 5% of I_REF and prints peak_pct for every output.
+
+Failures on the way, each from runs of the startup bench:
+- A floor of 90 segments never turned on in time, because a long chain at a few nA charges S for more than 130 us. The floor is 20 segments, gated by G1.
+- A narrow 1.3/20 copy on VBP carried far less than its W/L share of a mirror unit. The copies are 8/10 and 16/10, whose ratio to the unit holds within 7% over the corners.
+- A 25/10 NMOS mirror gate took about 50 us to charge at 20 nA, which ended the fast pull late. It was replaced by a current comparison at a small node, and a 64-segment reference chain by one of 32.
+- The fast-pull control node coupled up to VDD at power-up and delayed the pull by 20 to 40 us. The switch now sits between the copy and that node.
+- A weak injector alone pushed VBP past its final value. At high range the cascodes stay off while VBC forms, so VBP kept sliding, with a peak of 2.3 times at tt. The hold copy MPW fixes most of that.
+- After release the start-up drew 171 nA at tt (153 to 203 nA over the corners, a probe in its supply), against its 50 nA budget. With S low, the fast pull's own control turned MSTR back on, and MPW then drew its copy current into J. The switch MSWF on S now opens that path, and the start-up draws 9.5 nA at tt and 2.3 to 24.8 nA over the five corners.
+
+startup_peak is still missed at high range with the 10 us ramp: 206.5% at fs_cold and 151.1% at ff. The hold level is a fixed NMOS current, which ss at 1.62 V and fs_cold at 1.98 V pull in opposite directions. The attempts are in doc/attempts/.
 
 ## Device names that ngspice can't probe
 
-Vectored xschem instances netlist as names with brackets (XMCB0[3]), and ngspice can't save or measure an `@` parameter of such a device. The group-B cascodes are therefore named one by one (MCBS and MCBD, output then unit), so the line bench can read their leakage.
+Vectored xschem instances netlist as names with brackets (XMCB0[3]), and ngspice can't save or measure an `@` parameter of such a device. The group-B cascodes are therefore named one by one (MCBS and MCBD, output then unit), so the diagnostic bench can read their leakage. Only the first drain-side segment of each output is named now, and the rest are bus instances.
 
 ## Array bench settled towards zero current
 
@@ -61,7 +75,7 @@ Once humbias_core.sym and humbias_mirror.sym existed, `make netlist` stopped wit
 
 ## CPU time per bench at tt
 
-We timed each bench once with `signoff sim signoff/humbias.toml BENCH --corner tt --samples 0` on an otherwise idle machine (swing at ss, its only corner). CPU seconds are user time of the whole command, which includes the kit's model load of each run.
+We timed each bench of the first circuit once with `signoff sim signoff/humbias.toml BENCH --corner tt --samples 0` on an otherwise idle machine (swing at ss, its only corner). CPU seconds are user time of the whole command, which includes the kit's model load of each run.
 
 | Bench | Runs at tt | CPU s | CPU s per run |
 |---|---|---|---|
@@ -74,4 +88,18 @@ We timed each bench once with `signoff sim signoff/humbias.toml BENCH --corner t
 | drift | 1 (0 C and 70 C) | 26.4 | 26.4 |
 | swing | 1 (at ss) | 11.5 | 11.5 |
 
-The whole `signoff run signoff/humbias.toml` made 90 runs and took 1802 CPU seconds and 305 s of wall time on 8 cores, well inside CI's 30 minutes. Runs slow down by about 1.6 times when all 8 cores are busy (the 30-sample lo run took 625 CPU seconds, 20 s a run).
+The whole `signoff run signoff/humbias.toml` of the first circuit made 90 runs and took 1802 CPU seconds and 305 s of wall time on 8 cores.
+
+## CPU time on the extracted array
+
+With the extracted array (518 devices, 1984 capacitors) and the five corners, one `signoff run signoff/humbias.toml` took 12 min 48 s of wall time and 91.4 CPU minutes on 8 cores, faults check included. ngspice prints its elapsed time only for decks without a `.control` block that quits. For those, with all 8 cores busy, the runs of that sign-off took:
+
+| Bench | Runs | ngspice s | s per run |
+|---|---|---|---|
+| lo | 35 | 1410 | 40.3 |
+| hi | 30 | 1121 | 37.4 |
+| line | 10 | 399 | 39.9 |
+| supply | 1 | 46 | 46.1 |
+| swing | 1 | 32 | 32.5 |
+
+A run on the extracted array costs about three times one on the schematic. The lo, hi, line, supply and drift benches at tt alone, on 4 cores, took 96 s of wall time and 222 CPU seconds (`signoff sim signoff/humbias.toml lo hi line supply drift --corner tt --samples 0 -j 4`). `signoff run signoff/humbias_array.toml` takes about 35 s and `make layout` about 14 s.
