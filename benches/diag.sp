@@ -22,17 +22,17 @@ vrange rangesrc 0 0
 * and GIDL current) times nine. At low range every group-B cascode is off.
 .control
 save all
-save @m.xdut.xarray.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xarray.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xdut.xarray.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xarray.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xarray.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xarray.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xarray.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xarray.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xarray.xoutbank.xmcbd00.msky130_fd_pr__pfet_01v8[id] @m.xdut.xarray.xoutbank.xmcbd00.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xarray.xoutbank.xmcbd00.msky130_fd_pr__pfet_01v8[igidl]
 save @m.xdut.xarray.xoutbank.xmcbd10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xarray.xoutbank.xmcbd10.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xarray.xoutbank.xmcbd10.msky130_fd_pr__pfet_01v8[igidl]
 save @m.xdut.xarray.xoutbank.xmcbd20.msky130_fd_pr__pfet_01v8[id] @m.xdut.xarray.xoutbank.xmcbd20.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xarray.xoutbank.xmcbd20.msky130_fd_pr__pfet_01v8[igidl]
 save @m.xdut.xarray.xoutbank.xmcbd30.msky130_fd_pr__pfet_01v8[id] @m.xdut.xarray.xoutbank.xmcbd30.msky130_fd_pr__pfet_01v8[ibd] @m.xdut.xarray.xoutbank.xmcbd30.msky130_fd_pr__pfet_01v8[igidl]
 run
 
-let margin = @m.xdut.xarray.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xdut.xarray.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = @m.xdut.xarray.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xdut.xarray.xcore.xm1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 meas tran m1c_margin_v avg margin from=400u to=500u
-let margin = @m.xdut.xarray.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xdut.xarray.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin = @m.xdut.xarray.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xdut.xarray.xcore.xm2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 meas tran m2c_margin_v avg margin from=400u to=500u
 
 let group_b = 9e12*(abs(@m.xdut.xarray.xoutbank.xmcbd00.msky130_fd_pr__pfet_01v8[id])+abs(@m.xdut.xarray.xoutbank.xmcbd00.msky130_fd_pr__pfet_01v8[ibd])+abs(@m.xdut.xarray.xoutbank.xmcbd00.msky130_fd_pr__pfet_01v8[igidl]))

@@ -18,7 +18,10 @@ def simulate(benches, corner, out, schematic=False):
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+    # A missed row exits 1 after the whole report, and is recorded like any other verdict.
+    lines = result.stdout.rstrip().splitlines()
+    finished = bool(lines) and lines[-1].startswith("Not a sign-off.")
+    if result.returncode not in (0, 1) or not finished:
         sys.exit(f"{' '.join(command)} failed with exit {result.returncode}:\n{result.stdout}{result.stderr}")
     return command, result.stdout
 

@@ -4,18 +4,18 @@ Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 r
 
 ```
                     humbias_array (drawn, one common-centroid array)
- VDD ──────┬──────────────────────────────────────────────────────────────┐
-           │ ┌─ humbias_mirror ────────┐ VBP, VBC  ┌─ humbias_outbank ─────┐ │
+ VDD ──────┬──────────────────────────────────────────────────────────────────┐
+           │ ┌─ humbias_mirror ────────┐ VBP, VBC  ┌─ humbias_outbank ──────┐ │
            │ │ cascoded PMOS, 12:12:24 ├──────────►│ 4 x (1 + 9) PMOS units ├─┼──► IOUT0..IOUT3
            │ │ VBC bias                │           │ range at cascode gates │ │    (each into a
-           │ └──┬────────┬────────┬────┘           └───────────▲───────────┘ │     receiver diode)
-           │ G1 (D1) VBP (D2)    D3                            │ HI, HI_B    │
-           │ ┌──▼────────▼────────▼────┐                       │             │
-           │ │ humbias_core M1..M4,    │ N1, N2, X (probes)    │             │
-           │ │ cascodes M1C, M2C       │                       │             │
-           │ └─────────────────────────┘                       │             │
-           └───────────┬──────────┬────────────────────────────┼─────────────┘
-                    G1 │      VBP │ ▲ PD, PD_B                  │
+           │ └──┬────────┬────────┬────┘           └───────────▲────────────┘ │     receiver diode)
+           │ G1 (D1) VBP (D2)    D3                            │ HI, HI_B     │
+           │ ┌──▼────────▼────────▼────┐                       │              │
+           │ │ humbias_core M1..M4,    │ N1, N2, X (probes)    │              │
+           │ │ cascodes M1C, M2C       │                       │              │
+           │ └─────────────────────────┘                       │              │
+           └───────────┬──────────┬────────────────────────────┼──────────────┘
+                    G1 │      VBP │ ▲ PD, PD_B                 │
            humbias_startup (senses G1, pulls VBP)              │
  EN, RANGE ──► humbias_ctrl (sky130_fd_sc_hd) ── PD, PD_B, HI, HI_B
 ```
