@@ -103,3 +103,5 @@ With the extracted array (518 devices, 1984 capacitors) and the five corners, on
 | swing | 1 | 32 | 32.5 |
 
 A run on the extracted array costs about three times one on the schematic. The lo, hi, line, supply and drift benches at tt alone, on 4 cores, took 96 s of wall time and 222 CPU seconds (`signoff sim signoff/humbias.toml lo hi line supply drift --corner tt --samples 0 -j 4`). `signoff run signoff/humbias_array.toml` takes about 35 s and `make layout` about 14 s.
+
+The whole `.ci/run` on a clean clone of the commit that records the crossings, with an empty HOME, took 13 min 42 s of wall time and 89.6 CPU minutes on 8 cores. It ended SIGNOFF OPEN for humbias, with only the rows of signoff/pending open and the planted start-up fault caught, and SIGNOFF PASS for humbias_array.
