@@ -59,7 +59,7 @@ mc: netlist layout
 
 # RECORDS
 # Neither runs in CI. Their tables in doc/ are committed with the script that writes them.
-diag: netlist
+diag: netlist layout
 	$(PYTHON) benches/records.py diag --out doc/diagnostics.md
 
 crossings: netlist layout
