@@ -3,11 +3,20 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "benches/records.toml"
-CROSSINGS = ["ss_hot_high", "ff_cold_low", "ff_hot_low", "ff_cold_high", "sf_cold_low", "fs_cold_low", "fs_hot_high"]
 CROSSING_BENCHES = ["lo", "line", "startup", "function"]
-CORNERS = ["tt", "ss", "ff", "sf_hot", "fs_cold"]
+
+
+def corner_names(path):
+    return [corner["name"] for corner in tomllib.loads((ROOT / path).read_text())["corner"]]
+
+
+# The crossings are the corners of the records configuration, the rest are the locked ones.
+CROSSINGS = corner_names(CONFIG)
+CORNERS = corner_names("signoff/humbias.limits.toml")
 
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+): (?P<detail>.+)$")
 FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[\w=. ]+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")

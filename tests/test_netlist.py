@@ -69,7 +69,7 @@ def test_outbank_counts_follow_the_sizing_tool():
 
 
 def test_probed_outbank_cascodes_keep_plain_names():
-    # The line bench reads @m parameters of these, which ngspice can't do on a bracketed name
+    # The diagnostic bench reads @m parameters of these, which ngspice can't do on a bracketed name
     names = {device["name"].upper() for device in devices("humbias_outbank")}
     for out in range(UNITS["mirror_counts"]["outputs"]):
         assert f"XMCBD{out}0" in names
