@@ -3,7 +3,7 @@ CORNER ?= tt
 TARGET ?= 20n
 CONFIG := signoff/humbias.toml
 
-CELLS := humbias_core humbias_mirror humbias_outbank humbias_array humbias_startup
+CELLS := humbias_core humbias_mirror humbias_outbank humbias_array humbias_startup humbias
 BENCHES := lo hi line swing startup supply function drift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
@@ -11,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 .PHONY: all netlist kit size bench mc diag crossings test clean
 
-all: netlist
+all: netlist layout flow build/model/humbias.osdi
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -22,6 +22,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 build/xschem/humbias_array.spice: xschem/humbias_core.sch xschem/humbias_mirror.sch xschem/humbias_outbank.sch
+build/xschem/humbias.spice: xschem/humbias_array.sch xschem/humbias_startup.sch xschem/humbias_core.sch xschem/humbias_mirror.sch xschem/humbias_outbank.sch
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -65,8 +66,42 @@ diag: netlist layout
 crossings: netlist layout
 	$(PYTHON) benches/records.py crossings --out doc/crossings.md
 
+# PLOTS
+# Not run in CI. Needs matplotlib, and takes about 40 minutes on 2 cores, most of it the 30 samples.
+.PHONY: plots
+
+plots: netlist layout
+	$(PYTHON) benches/plots.py --out doc
+
+# CONTROL LOGIC
+.PHONY: logic flow ctrl-netlist
+
+logic:
+	tests/logic/run.sh build/logic
+
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+ctrl-netlist: flow
+	$(PYTHON) -m humbias.ctrl_netlist build/flow/work/results/sky130hd/humbias_ctrl/base/6_final.v --out spice/humbias_ctrl.spice
+
+# VERILOG-A MODEL
+.PHONY: model spread
+
+build/model/humbias.osdi: model/humbias.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "OpenVAF wrote no $@"; exit 1; }
+
+model: netlist layout build/model/humbias.osdi
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/run
+
+# Runs the 30-sample lo and hi benches too, about half an hour on 3 cores. Not part of CI.
+spread: netlist layout build/model/humbias.osdi
+	$(PYTHON) -m humbias.spread --out doc/spread.md
+
 # TESTS
-test: netlist layout
+test: netlist layout flow build/model/humbias.osdi
 	$(MAKE) size
 	@git diff --quiet -- design || { echo "design/ differs from what make size writes"; git diff --stat -- design; exit 1; }
 	$(PYTHON) -m pytest -q tests

@@ -76,12 +76,12 @@ The plan was reviewed twice before any circuit existed, and once more, with the 
      - Circular model fit. An I_SQ fitted on the array folds if2, K, M and D into one scale factor, so no fault inside the array can fail model_agreement.
      - model_agreement can never fail
      - I_SQ and n come from one NMOS unit at each corner, with the sizing tool's committed core ratio, and only LS and g_out are fitted.
-     - not built yet, listed in signoff/pending under model and fault_circuit_model
+     - model bench at every corner (model_agreement); the planted fault startup_sense_tenth_width moves every output by about 10% while the prediction stays
    * - R13
      - Model mismatch structure. One draw per output for every term makes the core's mismatch private to each output, so the model's spread among outputs is about 1.4% against 0.1 to 0.44% on transistors.
      - the model misstates the main figure
      - The core terms are drawn once a sample and shared; the unit term is drawn per output over the square root of its unit count.
-     - not built yet, listed in signoff/pending under spread
+     - make spread (doc/spread.md), per-output sigma/mean and the mean spread at high range against the 30-sample runs with their 90% intervals
    * - R14
      - Sizing tool gaps. The ratios test computed K and M inside the test, the tool computed them inline twice, and the area figure of merit was missing.
      - a required test tested nothing

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import pathlib
 import shutil
 import subprocess
@@ -10,7 +11,6 @@ import numpy as np
 
 from humbias import acm
 
-PDK_ROOT = pathlib.Path("/opt/pdk")
 MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 DEFAULT_KIT = pathlib.Path("design/kit_tt.toml")
 COMMAND = "python3 -m humbias.kit --corner tt --out design/kit_tt.toml"
@@ -46,6 +46,13 @@ class KitError(RuntimeError):
     pass
 
 
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's models can't be found")
+    return pathlib.Path(root)
+
+
 # DECK
 
 def _geometry(width):
@@ -59,7 +66,7 @@ def _geometry(width):
 def write_deck(folder, corner, celsius):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    library = PDK_ROOT / MODEL_LIBRARY
+    library = pdk_root() / MODEL_LIBRARY
     lines = [
         f"* ACM characterisation of nfet_01v8 and pfet_01v8 at {corner}, {celsius:g} C",
         f".lib {library} {corner}",
@@ -213,6 +220,74 @@ def gm_id_curve(gate, current, squares):
             "gm_id_per_v": [float(value) for value in values]}
 
 
+# UNIT CHARACTERISATION
+# The core's current follows mu T^2 far more closely than the saturated I_SQ at if = 3 does,
+# which rises about three times as fast over 0 to 70 C. The unit's I_SQ is therefore also
+# taken from the peak transconductance in triode, where I = beta (VGS - VT) VDS and
+# gm = beta VDS, as I_SQ = n beta phit^2 / 2 per square.
+
+def unit_lines(width, length, vt):
+    """Device and sweeps of one nfet_01v8 unit, saturated and at VDS = phit/2."""
+    return [
+        "VG g 0 0",
+        f"VDS ds 0 {DRAIN_VOLTAGE}",
+        f"VDT dt 0 {0.5 * vt:.6g}",
+        f"XS ds g 0 0 sky130_fd_pr__nfet_01v8 L={length:g} W={width:g} nf=1 {_geometry(width)}",
+        f"XT dt g 0 0 sky130_fd_pr__nfet_01v8 L={length:g} W={width:g} nf=1 {_geometry(width)}",
+        *CONTROL_START,
+        f"dc VG 0 {SUPPLY} {SWEEP_STEP / 2:g}",
+        "wrdata unit.dat i(VDS) i(VDT)",
+        *CONTROL_END,
+    ]
+
+
+def mobility_i_sq(gate, current, width, length, vt, slope):
+    gate = np.asarray(gate, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if gate.size < 100:
+        raise KitError(f"triode sweep of L = {length:g} um has only {gate.size} points")
+    transconductance = np.gradient(current, gate)
+    peak = int(np.argmax(transconductance))
+    if peak in (0, gate.size - 1):
+        raise KitError(f"triode transconductance of L = {length:g} um peaks at the end of the sweep")
+    beta = transconductance[peak] / (0.5 * vt)
+    return slope * beta / (width / length) * vt ** 2 / 2
+
+
+def read_unit(path, width, length, vt):
+    """n and both I_SQ of the unit from the sweeps of unit_lines."""
+    try:
+        with open(path) as handle:
+            handle.readline()
+            data = np.atleast_2d(np.loadtxt(handle))
+    except (OSError, ValueError) as error:
+        raise KitError(f"cannot read the unit sweep {path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] < 3:
+        raise KitError(f"unit sweep {path} has {data.shape[-1]} columns, not 3")
+    saturated = extract(data[:, 0], data[:, 1], width, length, vt)
+    saturated["i_sq_mobility_na"] = mobility_i_sq(data[:, 0], data[:, 2], width, length, vt,
+                                                  saturated["n"]) * 1e9
+    return saturated
+
+
+def characterise_unit(folder, width, length, corner="tt", celsius=27.0):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    vt = acm.thermal_voltage(celsius)
+    lines = [
+        f"* nfet_01v8 unit {width:g}/{length:g} at {corner}, {celsius:g} C",
+        f".lib {pdk_root() / MODEL_LIBRARY} {corner}",
+        f".temp {celsius:g}",
+        "",
+        *unit_lines(width, length, vt),
+    ]
+    deck = folder / "unit.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, "unit.dat", timeout=300)
+    return read_unit(folder / "unit.dat", width, length, vt)
+
+
 # CORE CHARACTERISATION
 
 def _series(lines, name, top, gate, bottom, count, width, length):
@@ -227,7 +302,7 @@ def _series(lines, name, top, gate, bottom, count, width, length):
 def write_core_deck(folder, width, length, counts, k1, k2, corner="tt", celsius=27.0):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    library = PDK_ROOT / MODEL_LIBRARY
+    library = pdk_root() / MODEL_LIBRARY
     cascode = f"{CASCODE_MODEL} L={CASCODE_LENGTH:g} W={CASCODE_WIDTH:g} nf=1 {_geometry(CASCODE_WIDTH)}"
     unit = f"sky130_fd_pr__nfet_01v8 L={length:g} W={width:g} nf=1 {_geometry(width)}"
     lines = [

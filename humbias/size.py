@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from humbias import acm
-from humbias.kit import CORE_RUN, DEFAULT_KIT, Kit, KitError, characterise_core, record_core
+from humbias.kit import CORE_RUN, DEFAULT_KIT, Kit, KitError, characterise_core, characterise_unit, record_core
 
 COMMAND = "make size TARGET={target}"
 
@@ -30,6 +30,7 @@ GRID = 0.01  # um
 # CORE CLOSURE
 CORE_RUNS = 5
 CORE_TOLERANCE = 0.01
+UNIT_RUN = "build/kit_unit"
 
 # MIRROR AND OUTPUTS
 PMOS_SEGMENTS = 2
@@ -435,6 +436,8 @@ def write_design(path, design, options, target_text, grid_size, feasible, skippe
         "w_um": nmos["w_um"], "l_um": nmos["l_um"], "area_um2": nmos["area_um2"],
         "i_sq_na": nmos["i_sq_na"], "i_sq_core_na": nmos["i_sq_core_na"],
         "i_sq_ratio": nmos["i_sq_core_na"] / nmos["i_sq_na"], "slope": nmos["slope"],
+        "i_sq_mobility_na": nmos["i_sq_mobility_na"],
+        "mobility_ratio": nmos["i_sq_core_na"] / nmos["i_sq_mobility_na"],
     })
     simulated = design.get("core_sim")
     if simulated:
@@ -605,8 +608,11 @@ def run_counts(options, kit, target_text):
     # The sweep sizes every point from the single device, the chosen one is closed on the core
     try:
         final, rows = close_core(kit, options, chosen, options.command)
+        unit = characterise_unit(UNIT_RUN, final["nmos"]["w_um"], final["nmos"]["l_um"], "tt", kit.celsius)
     except (SizingError, KitError) as error:
         return fail(str(error))
+    # The model scales the core from this I_SQ of the unit, extracted at every corner the same way
+    final["nmos"]["i_sq_mobility_na"] = float(unit["i_sq_mobility_na"])
     _print_design(final)
     if options.out:
         write_design(options.out, final, options, target_text, len(grid), feasible, skipped, options.kit)

@@ -1,0 +1,23 @@
+export DESIGN_NAME = humbias_ctrl
+export PLATFORM    = sky130hd
+
+HUMBIAS_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+
+export VERILOG_FILES = $(HUMBIAS_ROOT)/rtl/humbias_ctrl.sv
+export SDC_FILE      = $(HUMBIAS_ROOT)/flow/constraint.sdc
+
+# The flow would pass the SDC period of 10 (ns) to ABC, which reads picoseconds.
+export ABC_CLOCK_PERIOD_IN_PS = 10000
+
+# CORNERS
+# The kit's nearest views outside 1.62 to 1.98 V and 0 to 70 C, except that no view goes above 1.95 V.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+# The core must hold one met4 and one met5 stripe of the platform's grid
+# (pitch 27.14 and 27.2 um, offset half a pitch), so it is 40 um on a side.
+export DIE_AREA  = 0 0 50 50
+export CORE_AREA = 5 5 45 45

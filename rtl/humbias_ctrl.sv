@@ -1,0 +1,21 @@
+// Power-down and range decode of the two static pins of humbias.
+module humbias_ctrl (
+  input  logic EN,
+  input  logic RANGE,
+  output logic PD,
+  output logic PD_B,
+  output logic HI,
+  output logic HI_B
+);
+
+  // POWER-DOWN
+  assign PD   = ~EN;
+  assign PD_B = EN;
+
+  // RANGE
+  // EN is the controlling input of the AND, so a floating or unknown RANGE
+  // cannot reach HI or HI_B while the block is powered down.
+  assign HI   = EN & RANGE;
+  assign HI_B = ~(EN & RANGE);
+
+endmodule

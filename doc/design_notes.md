@@ -105,3 +105,19 @@ With the extracted array (518 devices, 1984 capacitors) and the five corners, on
 A run on the extracted array costs about three times one on the schematic. The lo, hi, line, supply and drift benches at tt alone, on 4 cores, took 96 s of wall time and 222 CPU seconds (`signoff sim signoff/humbias.toml lo hi line supply drift --corner tt --samples 0 -j 4`). `signoff run signoff/humbias_array.toml` takes about 35 s and `make layout` about 14 s.
 
 The whole `.ci/run` on a clean clone of the commit that records the crossings, with an empty HOME, took 13 min 42 s of wall time and 89.6 CPU minutes on 8 cores. It ended SIGNOFF OPEN for humbias, with only the rows of signoff/pending open and the planted start-up fault caught, and SIGNOFF PASS for humbias_array.
+
+## Model I_SQ from the saturated unit missed the corners
+
+The first model bench took I_SQ of the single NMOS unit the way the sizing tool does, from the saturated gm/ID curve at if = 3, and scaled it by the committed core ratio from tt (0.729). It met model_agreement at tt (0.69%) and missed every other corner, by 8.9% at ss and fs_cold and by 11.5% at ff and sf_hot (`signoff sim signoff/humbias.toml model`). The cause is temperature, not process. From 0 to 70 C that I_SQ rises by 37%, while the core's current rises by 12%, close to mu T^2, so the core-to-unit ratio fell from 0.80 at 0 C to 0.65 at 70 C at every process. We now take the unit's I_SQ as n beta phit^2 / 2, with beta from the peak transconductance of the unit in triode at VDS = phit/2 (kit.read_unit), and the sizing tool commits the ratio of the core's I_SQ to that one at tt (mobility_ratio, 1.638). The bench then agrees within 0.85% at all five corners. It still reads one unit and a ratio from tt, never the array.
+
+## Model bench run times
+
+The transistor deck first ran from a `.control` block, which kept every node of the extracted array and took 107 CPU seconds. Saving only the sense currents broke the `par()` measures, which need ngspice's hidden nodes, so the deck runs in batch mode like signoff's own decks (about 60 s). The spread deck with the receiver diodes on 2000 instances grew ngspice to 5.2 GB and ran past 10 minutes, so every output there is held at 0.5 V, which g_out below 1e-4 per volt allows (9 s). OpenVAF rejects `units` as a name, which is a reserved word of Verilog-A.
+
+## Control netlist from the flow
+
+The flow's `buffer_ports` puts a clkdlybuf4s15_1 on each of the six pins, so the control that the transistor benches simulate has nine cells rather than the four of the hand netlist. The function bench at tt gave 0.23% at low range and 0.19% at high range with it. Because the mismatch draws follow the order of the devices in the deck, the new netlist also gave every device of the 30-sample runs another draw: sigma/mean at low range became 1.34, 1.33, 1.12 and 1.35% against 1.16, 1.24, 1.14 and 1.48% before. The flow's make also took a stale 6_final as up to date, so flow/run.py cleans the work folder before every run. ABC reads its clock period in picoseconds, which the flow would have taken as 10 from the SDC, so the configuration sets ABC_CLOCK_PERIOD_IN_PS.
+
+## Plots from 30-sample runs
+
+`signoff sim --samples 30` prints each figure's range and sigma, not the samples, so the first `make plots` found no samples for the histogram. benches/plots.py reads iout0_na from each sample's run.log and fails unless their sigma/mean equals the printed lo_sigma_out0 row within 0.1%.

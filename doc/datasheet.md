@@ -1,0 +1,148 @@
+# Humbias datasheet (draft)
+
+Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 radio. It is a MOS-only constant-inversion-level current reference with four sourcing outputs, each of 20 nA or 200 nA as the RANGE pin selects. The reference is a self-biased ACM core in which a triode NMOS takes the place of the resistor, so its current follows the sheet normalisation current I_SQ of the NMOS and not its threshold voltage. There is no trim, and every figure below is untrimmed.
+
+Every matched device of the core, the mirror and the output bank is an integer count of one NMOS unit (11.34/4.41 um) or one PMOS unit (two 2.63/20 um segments in series), drawn as one common-centroid array. The unit counts come from the ACM sensitivity analysis of Sharma, *A Design Methodology for Low Power CMOS Current Source* (Chapter 4).
+
+## Block diagram
+
+```
+                   humbias_array (drawn)
+ VDD ──┬───────────────────────────────────────────────────────────────┐
+       │ humbias_mirror            VBP, VBC   humbias_outbank          │
+       │ cascoded PMOS 12:12:24  ───────────► 4 x (1 + 9) PMOS units ──┼──► IOUT0..IOUT3
+       │ VBC bias                              range at cascode gates  │
+       │    │ G1    │ VBP    │ D3                    ▲ HI, HI_B        │
+       │ humbias_core M1..M4, cascodes M1C, M2C      │                 │
+       └────┬───────┬──────────────────────────────────┼───────────────┘
+         G1 │   VBP │ ▲ PD, PD_B                       │
+       humbias_startup (senses G1, pulls VBP)          │
+ EN, RANGE ──► humbias_ctrl (sky130_fd_sc_hd) ── PD, PD_B, HI, HI_B
+```
+
+| Block | Contents |
+|---|---|
+| humbias_core | M1 (5 units in parallel), M2 (70 in parallel, K = 14), M3 (5 in series), M4 (9 in series, triode), lvt cascodes M1C and M2C on D3 |
+| humbias_mirror | cascoded PMOS mirror with 12 units in the diode branch, 12 in branch 1 and 24 in branch 3, and the VBC bias |
+| humbias_outbank | per output one unit on VBC and nine on VBC_B, each under its own cascode |
+| humbias_startup | G1 sense against a G1-gated floor, injector on VBP with a hold current, fast pull while VBP is far from its final value |
+| humbias_ctrl | PD = not EN, HI = EN and RANGE, with complements, on sky130_fd_sc_hd cells |
+
+The reference current I_REF is 240 nA, carried by 12 mirror units, so one output unit carries 20 nA. At high range the nine group-B units of each output join its group-A unit.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | only supply |
+| VSS | ground | 0 V | |
+| EN | input, static | VSS or VDD | 1 runs the reference, 0 powers it down with every output off |
+| RANGE | input, static | VSS or VDD | 0 gives 20 nA per output, 1 gives 200 nA |
+| IOUT0..IOUT3 | current output, sourcing | 0.3 V to VDD - 0.4 V | each feeds one receiver NMOS diode |
+
+The symbol is xschem/humbias.sym, and its schematic xschem/humbias.sch places the control, the array and the start-up exactly as the SPICE top level spice/humbias.spice does. A testbench includes spice/humbias.spice and spice/humbias_ctrl.spice with the netlists of the array and the start-up (`make netlist` writes them to build/xschem/).
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| Supply VDD | 1.62 | 1.98 | V |
+| Temperature | 0 | 70 | C |
+| Output voltage | 0.3 | VDD - 0.4 | V |
+| Supply ramp time | 10 | 1000 | us |
+
+EN and RANGE are static and must sit at a rail. Every output is characterised into an NMOS diode (nfet_01v8, 1/2 um) with 100 fF of wiring, which stands for its receiver stage.
+
+## Electrical characteristics
+
+Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml`, on the extracted array at the five corners below. In every run the start-up and the control are simulated from their schematic and gate netlist, which signoff prints as "on the schematic". Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| tt | tt | 1.8 V | 27 C |
+| ss | ss, res and cap high | 1.62 V | 0 C |
+| ff | ff, res and cap low | 1.98 V | 70 C |
+| sf_hot | sf (fast NMOS, slow PMOS) | 1.98 V | 70 C |
+| fs_cold | fs (slow NMOS, fast PMOS) | 1.98 V | 0 C |
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench |
+|---|---|---|---|---|---|---|
+| Output current, low range | RANGE = 0, each output | 18.89 (ss) | 20.05 | 21.61 (ff) | nA | lo |
+| Output current, high range | RANGE = 1, each output, on phase of the function bench | 188.8 (ss) | 200.4 | 216.0 (ff) | nA | function |
+| Output current, powered down | EN = 0, either range | 0.035 | 0.037 to 0.039 | 0.048 | nA | function |
+| Output error through power-up, disable and re-enable | against 20 nA or 200 nA | 0.19 | 0.23 | 8.05 (ff) | % | function |
+| Line sensitivity | 1.62 to 1.98 V, both ranges | 0.19 | 0.24 to 0.32 | 0.40 (ss, low range) | %/V | line |
+| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.032 | % | swing |
+| Drift over temperature | 0 to 70 C, low range, tt only | | 12.2 | | % | drift |
+| Supply current, high range | tt only, all four outputs into their diodes | | 1.85 | | uA | supply |
+| Supply current, low range | tt only, all four outputs into their diodes | | 1.13 | | uA | plot_startup (see below) |
+| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0005 | 0.26 | 3.49 (ss, high range, 10 us) | % | startup |
+| Time to within 5% after a 10 us ramp | both ranges | 52 (ff, low range) | 89 to 105 | 189 (ss, high range) | us | startup |
+| Peak output over its final value | ramps of 10 us and 1 ms, both ranges | 100 | 140 (high range, 10 us) | 206.5 (fs_cold, high range, 10 us) | % | startup |
+
+The low-range supply current is not a row of the supply bench, whose RANGE pin is tied high. It was read from the plot-only start-up deck over the last 100 us of an 800 us run at tt (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`, extracted array). The same run read 1.85 uA at high range, equal to the supply bench. The supply current in power-down was not measured on the top level. The design notes (Supply current in power-down through the VBC stack) record 8.6 nA at tt from a block run of the array and the start-up.
+
+The time to 5% and the peak were printed by the startup bench of the same sign-off run (t5_us and peak_pct in its run logs). With the 1 ms ramp every output is within 5% before the ramp ends, at every corner.
+
+## Mismatch
+
+Every sample draws Vth mismatch in every device with a fixed seed, on the extracted array.
+
+| Figure | Samples | Result | Limit | Run |
+|---|---|---|---|---|
+| sigma/mean of IOUT0, IOUT1, IOUT2, IOUT3 across samples, low range | 30 | 1.16%, 1.24%, 1.14%, 1.48% | 4% (stretch 2%) | `signoff run signoff/humbias.toml` (lo) |
+| sigma/mean among the four outputs within a sample, high range | 30 | 0.085% to 0.48% (sample 6) | 1.5% in every sample | `signoff run signoff/humbias.toml` (hi) |
+| Settling error 200 us after a 10 us ramp, ss, low range | 30 | 2.57% to 3.27% (sample 24) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
+
+The 95% interval of a sigma estimated from 30 samples runs from about 0.80 to 1.34 times the estimate, so the worst output (1.48%) stays just below the 2% stretch limit at the top of its interval.
+
+## Plots
+
+`make plots` runs the benches behind these plots through `signoff sim` and redraws them (benches/plots.py). Each run has its own folder under build/plots/.
+
+![Output current against supply](plot_supply.png)
+
+Output current against supply at tt, low range, extracted array (`signoff sim signoff/humbias.toml lo --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98`). Without mismatch the four outputs lie on one line.
+
+![Output current against temperature](plot_temperature.png)
+
+Output current against temperature at tt, low range, extracted array (`signoff sim signoff/humbias.toml lo --corner tt --samples 0 --at temp=0,10,20,27,40,50,60,70`).
+
+![Start-up](plot_startup.png)
+
+Start-up from a 10 us supply ramp at tt, both ranges, extracted array (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`). The deck benches/plot_startup.sp writes its waveforms into its own run folder.
+
+![Mismatch histogram](plot_mismatch.png)
+
+IOUT0 at low range over 30 fixed-seed samples at tt, extracted array (`signoff sim signoff/humbias.toml lo --corner tt --samples 30`). The plots were run with the control's gate netlist from the logic flow, which has more cells than the one of the sign-off run, so every device received other mismatch draws. Here IOUT0 has a sigma/mean of 1.34%, against 1.16% in the mismatch table, and the four outputs read 1.34%, 1.33%, 1.12% and 1.35%.
+
+## Layout
+
+![humbias_array](humbias_array.png)
+
+The drawn cell is humbias_array, which holds the core, the mirror and the output bank. It is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml` (`make layout` draws it). It passes DRC in the kit's KLayout deck and in Magic's rules, and LVS with 364 devices and 12 ports. The start-up and the control are not drawn yet, so their area is not included.
+
+## Model
+
+A Verilog-A model of the whole IP (model/humbias.va) has the ports of the top level and is compiled by OpenVAF (`make build/model/humbias.osdi`). It follows these equations.
+
+```
+I_REF  = r_core I_SQ S2 if2(K, M, D)          if2 from G(if2) = 0 for the drawn K, M and D
+I_OUTk = I_REF / 12 x N_k(RANGE) x (1 + LS (VDD - 1.8)) x (1 + g_out (V_OUTk - V_nom)) x (1 + e_core + e_k) x EN
+e_core = sqrt((S_dVth12 s12)^2 + (S_dVth34 s34)^2 + s_k1^2 + s_k2^2) x z_core    one draw a sample, shared
+e_k    = s_unit x z_k / sqrt(N_k)                                                one draw an output
+```
+
+N_k is 1 at low range and 10 at high range. EN and RANGE act through smooth steps, and the outputs follow the supply with a first-order lag of time constant tau0. The sensitivities and sigmas are those of the sizing tool, and r_core is its ratio of the core's I_SQ to that of a single unit at tt (0.729). The model bench takes I_SQ and n at each corner from a run of one NMOS unit and fits LS and g_out from one output unit and its cascode.
+
+To use the model in ngspice, load the compiled file with `pre_osdi` in a .control block of the netlist (a relative path is taken from the netlist's folder) or with `osdi` in .spiceinit. Then give it a model card (`.model humbias_va humbias`) and place it with an N instance whose nodes follow the port order above. The draws z_core and z0 to z3 are instance parameters and are 0 unless set.
+
+**The model's agreement with the extracted transistors has not been measured yet.** The specification's limit is 5% on low-range output current at 1.8 V at every corner, and the figure will come from the model bench of `signoff run signoff/humbias.toml`.
+
+## Not covered
+
+- The start-up peak misses the project's own limit of 150% at high range with the 10 us ramp: 206.5% at fs_cold and 151% at ff, and 228% at the ff, 1.98 V, 0 C crossing (doc/crossings.md). The injector's hold level is a fixed current, which ss and fs_cold pull in opposite directions. Three attempts are recorded in doc/attempts/. Settling within 200 us holds at every corner.
+- The model's agreement with the transistors, the control RTL and its flow are not signed off yet (signoff/pending).
+- The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks.
+- The start-up and the control are simulated from their schematic and gate netlist, not from a layout.
+- Noise was not simulated.
