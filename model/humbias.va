@@ -8,8 +8,8 @@ module humbias(VDD, VSS, EN, RANGE, IOUT0, IOUT1, IOUT2, IOUT3);
     electrical settle;  // lagged run state, 0 to 1 V
 
     // CORE
-    parameter real i_sq = 305.6e-9 from (0:inf);    // A, single NMOS unit at the corner
-    parameter real r_core = 0.7287 from (0:inf);    // I_SQ of the core over the single unit's, at tt
+    parameter real i_sq = 136.0e-9 from (0:inf);    // A, n beta phit^2/2 of one NMOS unit in triode; tt here, the bench sets each corner's
+    parameter real r_core = 1.6376 from (0:inf);    // I_SQ of the core over the single unit's, sizing tool's figure at tt
     parameter real s2 = 180.0 from (0:inf);         // W/L of M2, 70 units
     parameter real if2 = 5.988e-3 from (0:inf);     // root of G for the drawn K, M and D
     parameter real ref_units = 12 from (0:inf);     // mirror units that carry I_REF
@@ -17,8 +17,8 @@ module humbias(VDD, VSS, EN, RANGE, IOUT0, IOUT1, IOUT2, IOUT3);
     parameter real k2 = 1 from [0:inf);
 
     // SUPPLY AND LOAD
-    parameter real ls = 0.0;                        // 1/V, relative output change per volt of VDD
-    parameter real g_out = 0.0;                     // 1/V, relative output change per volt of IOUT
+    parameter real ls = 5.24e-5;                    // 1/V, relative output change per volt of VDD; tt fit of the model bench
+    parameter real g_out = -7.70e-5;                // 1/V, relative output change per volt of IOUT; tt fit of the model bench
     parameter real v_supply_nom = 1.8;
     parameter real v_nom = 0.9;                     // output voltage at which g_out adds nothing
     parameter real v_headroom = 0.05 from (0:inf);  // VDD - IOUT where an output starts to fall off

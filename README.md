@@ -39,8 +39,9 @@ Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 r
 | humbias_outbank | xschem/humbias_outbank.sch | per output one unit on VBC and nine on VBC_B, each under its own cascode |
 | humbias_array | xschem/humbias_array.sch, layout/humbias_array.tcl | core, mirror and output bank, drawn as one common-centroid unit array |
 | humbias_startup | xschem/humbias_startup.sch | sense unit on G1 against a G1-gated floor, injector on VBP with a hold current that a VBP copy takes over, fast pull while VBP is far from its final value |
-| humbias_ctrl | spice/humbias_ctrl.spice | PD = not EN, HI = EN and RANGE, with complements, on sky130_fd_sc_hd cells |
-| humbias | spice/humbias.spice | top level: array, start-up and control |
+| humbias_ctrl | rtl/humbias_ctrl.sv, flow/, spice/humbias_ctrl.spice | PD = not EN, HI = EN and RANGE, with complements, as synthesisable SystemVerilog; the kit's OpenROAD flow (sky130hd) places and routes it, and `make ctrl-netlist` writes its gate netlist for the transistor benches from the flow's final netlist (generated, committed with humbias/ctrl_netlist.py) |
+| humbias | xschem/humbias.sch, xschem/humbias.sym, spice/humbias.spice | top level: array, start-up and control; the symbol places the IP as one block, and a test compares the schematic's netlist with spice/humbias.spice |
+| model | model/humbias.va | Verilog-A model of the whole IP with the top level's ports, compiled by OpenVAF into build/model/humbias.osdi |
 
 The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), which writes design/humbias_units.toml with the area figure of merit of the thesis (Chapter 4). The start-up and the control stay schematic. Every bench includes benches/humbias_harness.spice (supply, pins, top level, receiver loads and probes) and holds only its stimulus and measurements.
 
@@ -52,32 +53,71 @@ The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), wh
 
 ## Results
 
-The figures below come from `signoff run signoff/humbias.toml` on the extracted array, with the start-up and the control simulated from their schematics (signoff prints such a mixed run as "on the schematic"). The verdict of that run is SIGNOFF OPEN: every binding row of the specification and both function rows are met at the five corners, and what is open is the project's own startup_peak row and the rows of the model, the control RTL and its flow, which are not built yet (signoff/pending).
+The figures below come from the last whole `signoff run signoff/humbias.toml`, on the extracted array, with the start-up simulated from its schematic and the control from the flow's gate netlist (signoff prints such a mixed run as "on the schematic"). The verdict of that run is SIGNOFF OPEN: every row of the specification, the function rows, the model, the control logic and its flow are met, and what is open is the project's own startup_peak row alone (signoff/pending). Its faults check caught all three planted faults of that configuration.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Low-range output current | 12 to 28 nA | 18.89 to 21.61 nA | ss, ff |
-| Output sigma/mean, low range, 30 samples | at most 4% (stretch 2%) | 1.48% | tt, output 3 |
-| Spread among the four outputs, high range, 30 samples | at most 1.5% | 0.48% | tt, sample 6 |
-| Line sensitivity, 1.62 to 1.98 V | at most 2 %/V | 0.40 %/V | ss, low range |
-| Output swing, 0.3 V to VDD - 0.4 V | at most 2% | 0.032% | ss |
-| Start-up, 200 us after the ramp | at most 5% | 3.49% | ss, high range, 10 us ramp |
-| Start-up peak (project's row) | at most 150% | 206.5%, missed | fs_cold, high range, 10 us ramp |
-| Start-up under mismatch, 30 samples (project's row) | at most 5% | 3.27% | ss, low range, sample 24 |
+| Output sigma/mean, low range, 30 samples | at most 4% (stretch 2%) | 1.35% | tt, output 3 |
+| Spread among the four outputs, high range, 30 samples | at most 1.5% | 0.56% | tt, sample 2 |
+| Line sensitivity, 1.62 to 1.98 V | at most 2 %/V | 0.41 %/V | ss, low range |
+| Output swing, 0.3 V to VDD - 0.4 V | at most 2% | 0.036% | ss |
+| Start-up, 200 us after the ramp | at most 5% | 3.37% | ss, high range, 10 us ramp |
+| Start-up peak (project's row) | at most 150% | 206.4%, missed | fs_cold, high range, 10 us ramp |
+| Start-up under mismatch, 30 samples (project's row) | at most 5% | 3.29% | ss, low range, sample 3 |
 | Supply current, high range | at most 2.5 uA | 1.85 uA | tt |
 | Function through power-up, disable and re-enable | at most 10% at tt, 40% at every corner | 0.23% at tt, 8.05% | tt, ff |
 | Drift over 0 to 70 C, low range (stretch) | at most 15% | 12.2% | tt |
+| Verilog-A model against the transistors, low range, 1.8 V | at most 5% | 0.85% | ss |
+| Control logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
+| Control logic: worst slack at the flow's slow and fast corners | at least 0 ns | 4.37 ns, 4.44 ns | OpenROAD flow, sky130hd |
+| Control logic: routing and antenna violations | 0 | 0 | OpenROAD flow |
 
-The array alone (`signoff run signoff/humbias_array.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, LVS (364 devices and 12 ports), extraction (6.25 pF of wiring) and its own row, 18.89 to 21.61 nA per output at tt, ss and ff with the core started from its gate lines, and it signs off with SIGNOFF PASS. Operating diagnostics on the schematic are in doc/diagnostics.md (`make diag`), and the runs at the seven other crossings of supply and temperature are in doc/crossings.md (`make crossings`). The start-up peak is missed at high range, where VBC forms after VBP has been pulled. Its attempts are in doc/attempts/.
+The array alone (`signoff run signoff/humbias_array.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, LVS (364 devices and 12 ports), extraction (6.25 pF of wiring) and its own row, 18.89 to 21.61 nA per output at tt, ss and ff with the core started from its gate lines, and it signs off with SIGNOFF PASS. Operating diagnostics on the schematic are in doc/diagnostics.md (`make diag`), and the runs at the seven other crossings of supply and temperature are in doc/crossings.md (`make crossings`). The start-up peak is missed at high range, where VBC forms after VBP has been pulled. Its attempts are in doc/attempts/. The model's mismatch against the 30-sample transistor runs is in doc/spread.md (`make spread`).
 
 ## Use
 
-The project needs the `signoff` command on the path, with ngspice, xschem, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command on the path, the tested sign-off of this machine, with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The full datasheet is [doc/datasheet.md](doc/datasheet.md).
+
+Set up with two commands:
 
 ```
-make layout             # draw humbias_array (build/layout/humbias_array.gds)
-make bench CORNER=tt    # every bench at one corner, on the extracted array
-make test               # sizing and netlist tests, signoff run of both configurations, then the pending list
+python3 -m pip install numpy scipy pytest matplotlib    # matplotlib only for make plots
+make all                # netlists, layout, control flow and the compiled model
 ```
 
-`make size TARGET=20n` resizes the core, `make mc` runs the 30-sample mismatch benches, `make kit` repeats the PDK characterisation, `make diag` and `make crossings` rewrite their records in doc/, and `make layout-png` redraws doc/humbias_array.png. The Verilog-A model, `make model` and `make spread` are not built yet, and signoff/pending lists them.
+Then:
+
+```
+make bench CORNER=tt    # every transistor bench at one corner, on the extracted array
+make test               # sizing, netlist and logic tests, signoff run of both configurations, then the pending list
+```
+
+| Target | What it does |
+|---|---|
+| `make netlist` | writes the SPICE netlist of every schematic to build/xschem/ |
+| `make layout` | draws humbias_array in Magic (build/layout/humbias_array.gds) |
+| `make logic` | runs the Icarus benches of the control logic |
+| `make flow` | runs the kit's OpenROAD flow on the control logic and prints its slacks and violations |
+| `make ctrl-netlist` | rewrites spice/humbias_ctrl.spice from the flow's final netlist |
+| `make model` | compiles the Verilog-A model and runs its bench at tt, which prints the model's parameters and its agreement with the transistors |
+| `make spread` | runs the model over 2000 fixed-seed mismatch samples and compares it with the 30-sample transistor runs (doc/spread.md, about half an hour) |
+| `make plots` | reruns the plot benches and redraws doc/plot_*.png (about 40 minutes) |
+| `make mc` | the 30-sample mismatch benches alone |
+| `make size TARGET=20n` | resizes the core and rewrites design/humbias_units.toml |
+| `make kit` | repeats the PDK characterisation |
+| `make diag`, `make crossings` | rewrite doc/diagnostics.md and doc/crossings.md |
+| `make layout-png` | redraws doc/humbias_array.png |
+
+## Views
+
+| View | File | Made by |
+|---|---|---|
+| Symbol | xschem/humbias.sym | drawn in xschem |
+| Top schematic | xschem/humbias.sch | drawn in xschem; `make netlist` writes build/xschem/humbias.spice, which a test compares with spice/humbias.spice |
+| Block schematics | xschem/humbias_core.sch, humbias_mirror.sch, humbias_outbank.sch, humbias_array.sch, humbias_startup.sch | drawn in xschem |
+| SPICE top level | spice/humbias.spice | written by hand, checked against the schematic |
+| Control gate netlist | spice/humbias_ctrl.spice | generated by humbias/ctrl_netlist.py from the OpenROAD flow |
+| Layout | build/layout/humbias_array.gds (not committed) | layout/humbias_array.tcl in Magic |
+| Behavioural model | model/humbias.va, build/model/humbias.osdi (not committed) | written by hand, compiled by OpenVAF |
+| Control RTL | rtl/humbias_ctrl.sv | written by hand |

@@ -1,4 +1,4 @@
-# Humbias datasheet (draft)
+# Humbias datasheet
 
 Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 radio. It is a MOS-only constant-inversion-level current reference with four sourcing outputs, each of 20 nA or 200 nA as the RANGE pin selects. The reference is a self-biased ACM core in which a triode NMOS takes the place of the resistor, so its current follows the sheet normalisation current I_SQ of the NMOS and not its threshold voltage. There is no trim, and every figure below is untrimmed.
 
@@ -26,7 +26,7 @@ Every matched device of the core, the mirror and the output bank is an integer c
 | humbias_mirror | cascoded PMOS mirror with 12 units in the diode branch, 12 in branch 1 and 24 in branch 3, and the VBC bias |
 | humbias_outbank | per output one unit on VBC and nine on VBC_B, each under its own cascode |
 | humbias_startup | G1 sense against a G1-gated floor, injector on VBP with a hold current, fast pull while VBP is far from its final value |
-| humbias_ctrl | PD = not EN, HI = EN and RANGE, with complements, on sky130_fd_sc_hd cells |
+| humbias_ctrl | PD = not EN, HI = EN and RANGE, with complements: synthesisable SystemVerilog (rtl/humbias_ctrl.sv) placed and routed by the kit's OpenROAD flow on sky130_fd_sc_hd cells, nine cells with the pin buffers |
 
 The reference current I_REF is 240 nA, carried by 12 mirror units, so one output unit carries 20 nA. At high range the nine group-B units of each output join its group-A unit.
 
@@ -55,7 +55,7 @@ EN and RANGE are static and must sit at a rail. Every output is characterised in
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml`, on the extracted array at the five corners below. In every run the start-up and the control are simulated from their schematic and gate netlist, which signoff prints as "on the schematic". Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
+Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (SIGNOFF OPEN, with only the start-up peak open), on the extracted array at the five corners below. In every run the start-up is simulated from its schematic and the control from the gate netlist that the OpenROAD flow wrote, which signoff prints as "on the schematic". Every figure in this section is from transistors: the extracted array with the start-up and control netlists. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|
@@ -71,30 +71,36 @@ Unless a row says otherwise, the figures come from the last whole sign-off run, 
 | Output current, high range | RANGE = 1, each output, on phase of the function bench | 188.8 (ss) | 200.4 | 216.0 (ff) | nA | function |
 | Output current, powered down | EN = 0, either range | 0.035 | 0.037 to 0.039 | 0.048 | nA | function |
 | Output error through power-up, disable and re-enable | against 20 nA or 200 nA | 0.19 | 0.23 | 8.05 (ff) | % | function |
-| Line sensitivity | 1.62 to 1.98 V, both ranges | 0.19 | 0.24 to 0.32 | 0.40 (ss, low range) | %/V | line |
-| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.032 | % | swing |
+| Line sensitivity | 1.62 to 1.98 V, both ranges | 0.19 | 0.24 to 0.32 | 0.41 (ss, low range) | %/V | line |
+| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.036 | % | swing |
 | Drift over temperature | 0 to 70 C, low range, tt only | | 12.2 | | % | drift |
 | Supply current, high range | tt only, all four outputs into their diodes | | 1.85 | | uA | supply |
 | Supply current, low range | tt only, all four outputs into their diodes | | 1.13 | | uA | plot_startup (see below) |
-| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0005 | 0.26 | 3.49 (ss, high range, 10 us) | % | startup |
-| Time to within 5% after a 10 us ramp | both ranges | 52 (ff, low range) | 89 to 105 | 189 (ss, high range) | us | startup |
-| Peak output over its final value | ramps of 10 us and 1 ms, both ranges | 100 | 140 (high range, 10 us) | 206.5 (fs_cold, high range, 10 us) | % | startup |
+| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0005 | 0.24 (low range, 10 us) | 3.37 (ss, high range, 10 us) | % | startup |
+| Time to within 5% after a 10 us ramp | both ranges | 53 (ff, low range) | 90 to 102 | 188 (ss, high range) | us | startup |
+| Peak output over its final value | ramps of 10 us and 1 ms, both ranges | 100 | 140 (high range, 10 us) | 206.4 (fs_cold, high range, 10 us) | % | startup |
+| Model against transistors | low range, 1.8 V, each output | 0.21 (tt) | 0.21 | 0.85 (ss) | % | model |
+| Control logic: bench failures, unknown outputs after reset | Icarus, every input combination and the analog benches' sequences | | 0, 0 | | | logic |
+| Control logic: worst slack, slow and fast Liberty corners | 10 ns virtual clock, 2 ns input and output delays, 5% derate | | 4.37, 4.44 | | ns | flow |
+| Control logic: routing and antenna violations | sky130hd, routed | | 0 | | | flow |
 
 The low-range supply current is not a row of the supply bench, whose RANGE pin is tied high. It was read from the plot-only start-up deck over the last 100 us of an 800 us run at tt (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`, extracted array). The same run read 1.85 uA at high range, equal to the supply bench. The supply current in power-down was not measured on the top level. The design notes (Supply current in power-down through the VBC stack) record 8.6 nA at tt from a block run of the array and the start-up.
 
-The time to 5% and the peak were printed by the startup bench of the same sign-off run (t5_us and peak_pct in its run logs). With the 1 ms ramp every output is within 5% before the ramp ends, at every corner.
+The time to 5% and the peak were printed by the startup bench of the same sign-off run (t5_us and peak_pct in its run logs). With the 1 ms ramp every output is within 5% before the ramp ends at tt, ff, sf_hot and fs_cold, and 21 us (low range) and 28 us (high range) after it at ss. The model row is the model bench of the same run, whose five corners read 0.21% (tt), 0.85% (ss), 0.62% (ff), 0.56% (sf_hot) and 0.77% (fs_cold). The control rows are the Icarus benches and the OpenROAD flow of the same run; the flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, not the five corners of the table above.
 
 ## Mismatch
 
-Every sample draws Vth mismatch in every device with a fixed seed, on the extracted array.
+Every sample draws Vth mismatch in every device with a fixed seed, on the extracted array, in the last whole sign-off run.
 
 | Figure | Samples | Result | Limit | Run |
 |---|---|---|---|---|
-| sigma/mean of IOUT0, IOUT1, IOUT2, IOUT3 across samples, low range | 30 | 1.16%, 1.24%, 1.14%, 1.48% | 4% (stretch 2%) | `signoff run signoff/humbias.toml` (lo) |
-| sigma/mean among the four outputs within a sample, high range | 30 | 0.085% to 0.48% (sample 6) | 1.5% in every sample | `signoff run signoff/humbias.toml` (hi) |
-| Settling error 200 us after a 10 us ramp, ss, low range | 30 | 2.57% to 3.27% (sample 24) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
+| sigma/mean of IOUT0, IOUT1, IOUT2, IOUT3 across samples, low range | 30 | 1.34%, 1.33%, 1.12%, 1.35% | 4% (stretch 2%) | `signoff run signoff/humbias.toml` (lo) |
+| sigma/mean among the four outputs within a sample, high range | 30 | 0.079% to 0.56% (sample 2) | 1.5% in every sample | `signoff run signoff/humbias.toml` (hi) |
+| Settling error 200 us after a 10 us ramp, ss, low range | 30 | 2.47% to 3.29% (sample 3) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
+| sigma/mean of each output, low range, model | 2000 | 1.38% to 1.41% | | `make spread` (doc/spread.md) |
+| mean spread among the four outputs, high range, model against transistors | 2000, 30 | 0.238% against 0.234% | | `make spread` (doc/spread.md) |
 
-The 95% interval of a sigma estimated from 30 samples runs from about 0.80 to 1.34 times the estimate, so the worst output (1.48%) stays just below the 2% stretch limit at the top of its interval.
+The 95% interval of a sigma estimated from 30 samples runs from about 0.80 to 1.34 times the estimate, so the worst output (1.35%) stays below the 2% stretch limit at the top of its interval (1.81%). The model's 2000 samples fall inside the 90% interval of the 30 transistor samples for all five figures of doc/spread.md.
 
 ## Plots
 
@@ -114,7 +120,7 @@ Start-up from a 10 us supply ramp at tt, both ranges, extracted array (`signoff 
 
 ![Mismatch histogram](plot_mismatch.png)
 
-IOUT0 at low range over 30 fixed-seed samples at tt, extracted array (`signoff sim signoff/humbias.toml lo --corner tt --samples 30`). The plots were run with the control's gate netlist from the logic flow, which has more cells than the one of the sign-off run, so every device received other mismatch draws. Here IOUT0 has a sigma/mean of 1.34%, against 1.16% in the mismatch table, and the four outputs read 1.34%, 1.33%, 1.12% and 1.35%.
+IOUT0 at low range over 30 fixed-seed samples at tt, extracted array (`signoff sim signoff/humbias.toml lo --corner tt --samples 30`). IOUT0 has a sigma/mean of 1.34%, as in the mismatch table.
 
 ## Layout
 
@@ -124,7 +130,7 @@ The drawn cell is humbias_array, which holds the core, the mirror and the output
 
 ## Model
 
-A Verilog-A model of the whole IP (model/humbias.va) has the ports of the top level and is compiled by OpenVAF (`make build/model/humbias.osdi`). It follows these equations.
+A Verilog-A model of the whole IP (model/humbias.va) has the ports of the top level and is compiled by OpenVAF (`make build/model/humbias.osdi`, into build/). It follows these equations.
 
 ```
 I_REF  = r_core I_SQ S2 if2(K, M, D)          if2 from G(if2) = 0 for the drawn K, M and D
@@ -133,16 +139,32 @@ e_core = sqrt((S_dVth12 s12)^2 + (S_dVth34 s34)^2 + s_k1^2 + s_k2^2) x z_core   
 e_k    = s_unit x z_k / sqrt(N_k)                                                one draw an output
 ```
 
-N_k is 1 at low range and 10 at high range. EN and RANGE act through smooth steps, and the outputs follow the supply with a first-order lag of time constant tau0. The sensitivities and sigmas are those of the sizing tool, and r_core is its ratio of the core's I_SQ to that of a single unit at tt (0.729). The model bench takes I_SQ and n at each corner from a run of one NMOS unit and fits LS and g_out from one output unit and its cascode.
+N_k is 1 at low range and 10 at high range. EN and RANGE act through smooth steps, and the outputs follow the supply with a first-order lag of time constant tau0. The sensitivities and sigmas are those of the sizing tool (design/humbias_units.toml). I_SQ is n beta phit^2 / 2 of one NMOS unit, with beta from its peak transconductance in triode at VDS = phit/2, and r_core is the sizing tool's ratio of the core's I_SQ to that one at tt (1.638).
 
-To use the model in ngspice, load the compiled file with `pre_osdi` in a .control block of the netlist (a relative path is taken from the netlist's folder) or with `osdi` in .spiceinit. Then give it a model card (`.model humbias_va humbias`) and place it with an N instance whose nodes follow the port order above. The draws z_core and z0 to z3 are instance parameters and are 0 unless set.
+The model bench (`make model` at tt, and every corner in the sign-off run) takes I_SQ and n at the corner from a run of one NMOS unit, never from the array, and fits LS and g_out from one output unit and its cascode. It then runs the model and the whole extracted circuit in the low-range bench's conditions. `make model` printed at tt:
 
-**The model's agreement with the extracted transistors has not been measured yet.** The specification's limit is 5% on low-range output current at 1.8 V at every corner, and the figure will come from the model bench of `signoff run signoff/humbias.toml`.
+| Parameter | Value |
+|---|---|
+| I_SQ of one unit, triode | 136 nA |
+| n | 1.441 |
+| r_core | 1.638 |
+| if2 | 0.005988 |
+| I_REF of the model | 240.03 nA |
+| LS | 0.0052 %/V |
+| g_out | -0.0077 %/V |
+| Each output, model and transistors | 20.003 and 20.046 nA (0.21%) |
+
+Over the five corners of the sign-off run the model is within 0.85% of the transistors (limit 5%), as the electrical characteristics give. Its mismatch agrees with the transistors' on all five figures of doc/spread.md (`make spread`, 2000 model samples against 30 transistor samples at tt). The defaults in model/humbias.va are the tt figures above for I_SQ, r_core, if2, LS and g_out, and the draws are 0, so an instance with no parameters is the nominal part at tt.
+
+To use the model in ngspice, load the compiled file with `pre_osdi` in a .control block of the netlist (a relative path is taken from the netlist's folder) or with `osdi` in .spiceinit. Then give it a model card (`.model humbias_va humbias`) and place it with an N instance whose nodes follow the port order above. For another corner set i_sq from a run of one NMOS unit there. For mismatch set the instance parameters z_core and z0 to z3 to standard normal draws, one z_core a sample and one z_k an output.
+
+The model's line term is fitted from one output unit with its bias held, so it leaves out the core's own supply dependence: 0.0052 %/V against 0.19 to 0.41 %/V of the transistors, under 0.15% over the whole supply range. Its start-up is a single lag, without the injector's peak.
 
 ## Not covered
 
-- The start-up peak misses the project's own limit of 150% at high range with the 10 us ramp: 206.5% at fs_cold and 151% at ff, and 228% at the ff, 1.98 V, 0 C crossing (doc/crossings.md). The injector's hold level is a fixed current, which ss and fs_cold pull in opposite directions. Three attempts are recorded in doc/attempts/. Settling within 200 us holds at every corner.
-- The model's agreement with the transistors, the control RTL and its flow are not signed off yet (signoff/pending).
-- The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks.
-- The start-up and the control are simulated from their schematic and gate netlist, not from a layout.
+- The start-up peak misses the project's own limit of 150% at high range with the 10 us ramp: 206.4% at fs_cold and 151% at ff in the last sign-off run, and 228% at the ff, 1.98 V, 0 C crossing (doc/crossings.md). The injector's hold level is a fixed current, which ss and fs_cold pull in opposite directions. Three attempts are recorded in doc/attempts/. Settling within 200 us holds at every corner. This is the only open row of the sign-off run (signoff/pending).
+- The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks. The low-range supply current comes from a plot deck, not from a sign-off row.
+- The supply current in power-down was not measured on the top level, only on the array and start-up (8.6 nA at tt, design notes).
+- The start-up and the control are simulated from their schematic and gate netlist, not from a layout, and they are not drawn: the area above is the array's alone.
+- The model leaves out the core's line sensitivity and the start-up peak (see Model).
 - Noise was not simulated.

@@ -121,3 +121,7 @@ The flow's `buffer_ports` puts a clkdlybuf4s15_1 on each of the six pins, so the
 ## Plots from 30-sample runs
 
 `signoff sim --samples 30` prints each figure's range and sigma, not the samples, so the first `make plots` found no samples for the histogram. benches/plots.py reads iout0_na from each sample's run.log and fails unless their sigma/mean equals the printed lo_sigma_out0 row within 0.1%.
+
+## Run times with the model, the logic and the flow
+
+The whole `signoff run signoff/humbias.toml -j 5`, with the model bench at five corners, the two Icarus benches, the OpenROAD flow and three planted faults, took 32 min 51 s of wall time (1763 s for the rows, 212 s for the faults check). For its first 20 minutes `make spread` ran beside it on 3 cores, so both shared the 8 cores. That spread run took 20 min and wrote a doc/spread.md equal to the committed one, because the model's sigmas do not depend on the core's I_SQ. `make model` at tt took 79 s of wall time, with `make layout` before it.
