@@ -1,4 +1,6 @@
 * bench harness around the humbias top level
+* KLU solves the extracted array's matrix in two thirds of the default solver's time (design notes).
+.option klu
 .include humbias_load.spice
 .include ../spice/humbias_ctrl.spice
 .include ../spice/humbias.spice
