@@ -53,18 +53,18 @@ The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), wh
 
 ## Results
 
-The figures below come from the last whole `signoff run signoff/humbias.toml`, on the extracted array, with the start-up simulated from its schematic and the control from the flow's gate netlist (signoff prints such a mixed run as "on the schematic"). The verdict of that run is SIGNOFF OPEN: every row of the specification, the function rows, the model, the control logic and its flow are met, and what is open is the project's own startup_peak row alone (signoff/pending). Its faults check caught all three planted faults of that configuration.
+The figures below come from the last whole `signoff run signoff/humbias.toml`, as `.ci/run` ran it on a clean clone, on the extracted array, with the start-up simulated from its schematic and the control from the flow's gate netlist (signoff prints such a mixed run as "on the schematic"). The verdict of that run is SIGNOFF OPEN: every row of the specification, the function rows, the model, the control logic and its flow are met, and what is open is the project's own startup_peak row alone (signoff/pending). Its faults check caught all three planted faults of that configuration.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Low-range output current | 12 to 28 nA | 18.89 to 21.61 nA | ss, ff |
 | Output sigma/mean, low range, 30 samples | at most 4% (stretch 2%) | 1.35% | tt, output 3 |
 | Spread among the four outputs, high range, 30 samples | at most 1.5% | 0.56% | tt, sample 2 |
-| Line sensitivity, 1.62 to 1.98 V | at most 2 %/V | 0.41 %/V | ss, low range |
+| Line sensitivity, 1.62 to 1.98 V | at most 2 %/V | 0.42 %/V | ss, low range |
 | Output swing, 0.3 V to VDD - 0.4 V | at most 2% | 0.036% | ss |
-| Start-up, 200 us after the ramp | at most 5% | 3.37% | ss, high range, 10 us ramp |
-| Start-up peak (project's row) | at most 150% | 206.4%, missed | fs_cold, high range, 10 us ramp |
-| Start-up under mismatch, 30 samples (project's row) | at most 5% | 3.29% | ss, low range, sample 3 |
+| Start-up, 200 us after the ramp | at most 5% | 3.44% | ss, high range, 10 us ramp |
+| Start-up peak (project's row) | at most 150% | 206.2%, missed | fs_cold, high range, 10 us ramp |
+| Start-up under mismatch, 30 samples (project's row) | at most 5% | 3.13% | ss, low range, sample 3 |
 | Supply current, high range | at most 2.5 uA | 1.85 uA | tt |
 | Function through power-up, disable and re-enable | at most 10% at tt, 40% at every corner | 0.23% at tt, 8.05% | tt, ff |
 | Drift over 0 to 70 C, low range (stretch) | at most 15% | 12.2% | tt |

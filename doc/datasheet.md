@@ -55,7 +55,7 @@ EN and RANGE are static and must sit at a rail. Every output is characterised in
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (SIGNOFF OPEN, with only the start-up peak open), on the extracted array at the five corners below. In every run the start-up is simulated from its schematic and the control from the gate netlist that the OpenROAD flow wrote, which signoff prints as "on the schematic". Every figure in this section is from transistors: the extracted array with the start-up and control netlists. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
+Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` as `.ci/run` ran it on a clean clone (SIGNOFF OPEN, with only the start-up peak open), on the extracted array at the five corners below. In every run the start-up is simulated from its schematic and the control from the gate netlist that the OpenROAD flow wrote, which signoff prints as "on the schematic". Every figure in this section is from transistors: the extracted array with the start-up and control netlists. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|
@@ -71,14 +71,14 @@ Unless a row says otherwise, the figures come from the last whole sign-off run, 
 | Output current, high range | RANGE = 1, each output, on phase of the function bench | 188.8 (ss) | 200.4 | 216.0 (ff) | nA | function |
 | Output current, powered down | EN = 0, either range | 0.035 | 0.037 to 0.039 | 0.048 | nA | function |
 | Output error through power-up, disable and re-enable | against 20 nA or 200 nA | 0.19 | 0.23 | 8.05 (ff) | % | function |
-| Line sensitivity | 1.62 to 1.98 V, both ranges | 0.19 | 0.24 to 0.32 | 0.41 (ss, low range) | %/V | line |
+| Line sensitivity | 1.62 to 1.98 V, both ranges | 0.19 | 0.24 to 0.32 | 0.42 (ss, low range) | %/V | line |
 | Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.036 | % | swing |
 | Drift over temperature | 0 to 70 C, low range, tt only | | 12.2 | | % | drift |
 | Supply current, high range | tt only, all four outputs into their diodes | | 1.85 | | uA | supply |
 | Supply current, low range | tt only, all four outputs into their diodes | | 1.13 | | uA | plot_startup (see below) |
-| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0005 | 0.24 (low range, 10 us) | 3.37 (ss, high range, 10 us) | % | startup |
-| Time to within 5% after a 10 us ramp | both ranges | 53 (ff, low range) | 90 to 102 | 188 (ss, high range) | us | startup |
-| Peak output over its final value | ramps of 10 us and 1 ms, both ranges | 100 | 140 (high range, 10 us) | 206.4 (fs_cold, high range, 10 us) | % | startup |
+| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0005 | 0.23 (low range, 10 us) | 3.44 (ss, high range, 10 us) | % | startup |
+| Time to within 5% after a 10 us ramp | both ranges | 53 (ff, low range) | 89 to 102 | 189 (ss, high range) | us | startup |
+| Peak output over its final value | ramps of 10 us and 1 ms, both ranges | 100 | 140 (high range, 10 us) | 206.2 (fs_cold, high range, 10 us) | % | startup |
 | Model against transistors | low range, 1.8 V, each output | 0.21 (tt) | 0.21 | 0.85 (ss) | % | model |
 | Control logic: bench failures, unknown outputs after reset | Icarus, every input combination and the analog benches' sequences | | 0, 0 | | | logic |
 | Control logic: worst slack, slow and fast Liberty corners | 10 ns virtual clock, 2 ns input and output delays, 5% derate | | 4.37, 4.44 | | ns | flow |
@@ -96,7 +96,7 @@ Every sample draws Vth mismatch in every device with a fixed seed, on the extrac
 |---|---|---|---|---|
 | sigma/mean of IOUT0, IOUT1, IOUT2, IOUT3 across samples, low range | 30 | 1.34%, 1.33%, 1.12%, 1.35% | 4% (stretch 2%) | `signoff run signoff/humbias.toml` (lo) |
 | sigma/mean among the four outputs within a sample, high range | 30 | 0.079% to 0.56% (sample 2) | 1.5% in every sample | `signoff run signoff/humbias.toml` (hi) |
-| Settling error 200 us after a 10 us ramp, ss, low range | 30 | 2.47% to 3.29% (sample 3) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
+| Settling error 200 us after a 10 us ramp, ss, low range | 30 | 2.52% to 3.13% (sample 3) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
 | sigma/mean of each output, low range, model | 2000 | 1.38% to 1.41% | | `make spread` (doc/spread.md) |
 | mean spread among the four outputs, high range, model against transistors | 2000, 30 | 0.238% against 0.234% | | `make spread` (doc/spread.md) |
 
@@ -104,7 +104,7 @@ The 95% interval of a sigma estimated from 30 samples runs from about 0.80 to 1.
 
 ## Plots
 
-`make plots` runs the benches behind these plots through `signoff sim` and redraws them (benches/plots.py). Each run has its own folder under build/plots/.
+`make plots` runs the benches behind these plots through `signoff sim` and redraws them (benches/plots.py). Each run has its own folder under build/plots/. The plots were run before the bench harness took the KLU solver, which moved the settled output currents by less than 0.01% and the start-up figures by up to 2% of themselves (design notes, CI over 30 minutes on a slower host, and the KLU solver).
 
 ![Output current against supply](plot_supply.png)
 
@@ -162,7 +162,7 @@ The model's line term is fitted from one output unit with its bias held, so it l
 
 ## Not covered
 
-- The start-up peak misses the project's own limit of 150% at high range with the 10 us ramp: 206.4% at fs_cold and 151% at ff in the last sign-off run, and 228% at the ff, 1.98 V, 0 C crossing (doc/crossings.md). The injector's hold level is a fixed current, which ss and fs_cold pull in opposite directions. Three attempts are recorded in doc/attempts/. Settling within 200 us holds at every corner. This is the only open row of the sign-off run (signoff/pending).
+- The start-up peak misses the project's own limit of 150% at high range with the 10 us ramp: 206.2% at fs_cold and 151% at ff in the last sign-off run, and 228% at the ff, 1.98 V, 0 C crossing (doc/crossings.md). The injector's hold level is a fixed current, which ss and fs_cold pull in opposite directions. Three attempts are recorded in doc/attempts/. Settling within 200 us holds at every corner. This is the only open row of the sign-off run (signoff/pending).
 - The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks. The low-range supply current comes from a plot deck, not from a sign-off row.
 - The supply current in power-down was not measured on the top level, only on the array and start-up (8.6 nA at tt, design notes).
 - The start-up and the control are simulated from their schematic and gate netlist, not from a layout, and they are not drawn: the area above is the array's alone.
