@@ -274,13 +274,6 @@ def unit_deck(folder, header, constants, vt):
     return deck
 
 
-def read_unit(path, width, length, vt):
-    try:
-        return kit.read_unit(path, width, length, vt)
-    except kit.KitError as error:
-        raise ModelError(str(error)) from error
-
-
 # OUTPUT UNIT FIT
 
 def fit_deck(folder, header, constants, unit_current):
@@ -448,8 +441,9 @@ def bench():
     # ONE NMOS UNIT
     # I_SQ comes from the unit's triode transconductance, as the sizing tool's mobility_ratio does
     vt = acm.thermal_voltage(celsius)
-    run_ngspice(unit_deck(folder, header, constants, vt))
-    unit = read_unit(folder / "unit.dat", constants["nmos_w"], constants["nmos_l"], vt)
+    # kit's runner, which also fails when the run writes no unit.dat
+    kit.run_ngspice(unit_deck(folder, header, constants, vt), "unit.dat", TIMEOUT)
+    unit = kit.read_unit(folder / "unit.dat", constants["nmos_w"], constants["nmos_l"], vt)
     i_sq = unit["i_sq_mobility_na"] * 1e-9
     reference = i_ref(constants, i_sq)
 
@@ -486,7 +480,8 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         bench()
-    except (ModelError, kit.KitError, acm.BracketError, acm.ConvergenceError, OSError) as error:
+    except (ModelError, kit.KitError, acm.BracketError, acm.ConvergenceError, OSError,
+            subprocess.TimeoutExpired) as error:
         print(f"humbias.model: {error}", file=sys.stderr)
         return 1
     return 0
