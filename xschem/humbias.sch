@@ -28,24 +28,26 @@ T {gate netlist from the logic flow, spice/humbias_ctrl.spice} -520 90 0 0 0.2 0
 
 T {ARRAY} -20 -260 0 0 0.3 0.3 {}
 C {humbias_array.sym} 100 -100 0 0 {name=xarray}
-C {devices/lab_pin.sym} -20 -205 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} -20 -175 0 0 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} -20 -145 0 0 {name=l11 lab=G1}
-C {devices/lab_pin.sym} -20 -115 0 0 {name=l12 lab=VBP}
-C {devices/lab_pin.sym} -20 -85 0 0 {name=l13 lab=PD}
-C {devices/lab_pin.sym} -20 -55 0 0 {name=l14 lab=PD_B}
-C {devices/lab_pin.sym} -20 -25 0 0 {name=l15 lab=HI}
-C {devices/lab_pin.sym} -20 5 0 0 {name=l16 lab=HI_B}
-C {devices/lab_pin.sym} 220 -145 0 1 {name=l17 lab=IOUT0}
-C {devices/lab_pin.sym} 220 -115 0 1 {name=l18 lab=IOUT1}
-C {devices/lab_pin.sym} 220 -85 0 1 {name=l19 lab=IOUT2}
-C {devices/lab_pin.sym} 220 -55 0 1 {name=l20 lab=IOUT3}
+C {devices/lab_pin.sym} -20 -220 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} -20 -190 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} -20 -160 0 0 {name=l11 lab=G1}
+C {devices/lab_pin.sym} -20 -130 0 0 {name=l12 lab=VBP}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l13 lab=VBC}
+C {devices/lab_pin.sym} -20 -70 0 0 {name=l14 lab=PD}
+C {devices/lab_pin.sym} -20 -40 0 0 {name=l15 lab=PD_B}
+C {devices/lab_pin.sym} -20 -10 0 0 {name=l16 lab=HI}
+C {devices/lab_pin.sym} -20 20 0 0 {name=l17 lab=HI_B}
+C {devices/lab_pin.sym} 220 -145 0 1 {name=l18 lab=IOUT0}
+C {devices/lab_pin.sym} 220 -115 0 1 {name=l19 lab=IOUT1}
+C {devices/lab_pin.sym} 220 -85 0 1 {name=l20 lab=IOUT2}
+C {devices/lab_pin.sym} 220 -55 0 1 {name=l21 lab=IOUT3}
 
 T {START-UP} -20 120 0 0 0.3 0.3 {}
 C {humbias_startup.sym} 100 250 0 0 {name=xstartup}
-C {devices/lab_pin.sym} -20 175 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} -20 205 0 0 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} -20 235 0 0 {name=l23 lab=G1}
-C {devices/lab_pin.sym} -20 265 0 0 {name=l24 lab=VBP}
-C {devices/lab_pin.sym} -20 295 0 0 {name=l25 lab=PD}
-C {devices/lab_pin.sym} -20 325 0 0 {name=l26 lab=PD_B}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} -20 190 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l24 lab=G1}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l25 lab=VBP}
+C {devices/lab_pin.sym} -20 280 0 0 {name=l26 lab=VBC}
+C {devices/lab_pin.sym} -20 310 0 0 {name=l27 lab=PD}
+C {devices/lab_pin.sym} -20 340 0 0 {name=l28 lab=PD_B}

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -680 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -680 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -680 -340 0 0 {name=p3 lab=G1}
 C {devices/iopin.sym} -680 -310 0 0 {name=p4 lab=VBP}
+C {devices/iopin.sym} -680 -40 0 0 {name=p13 lab=VBC}
 C {devices/ipin.sym} -680 -280 0 0 {name=p5 lab=PD}
 C {devices/ipin.sym} -680 -250 0 0 {name=p6 lab=PD_B}
 C {devices/ipin.sym} -680 -220 0 0 {name=p7 lab=HI}

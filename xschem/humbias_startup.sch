@@ -9,6 +9,7 @@ C {devices/iopin.sym} -380 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -380 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -380 -340 0 0 {name=p3 lab=G1}
 C {devices/iopin.sym} -380 -310 0 0 {name=p4 lab=VBP}
+C {devices/iopin.sym} -380 -220 0 0 {name=p7 lab=VBC}
 C {devices/iopin.sym} -380 -280 0 0 {name=p5 lab=PD}
 C {devices/iopin.sym} -380 -250 0 0 {name=p6 lab=PD_B}
 
@@ -32,7 +33,7 @@ C {devices/lab_pin.sym} -60 -380 0 0 {name=l2 lab=PD}
 C {devices/lab_pin.sym} -20 -350 0 1 {name=l3 lab=FT}
 C {devices/lab_pin.sym} -20 -380 0 1 {name=l4 lab=VDD}
 T {opens the floor in power-down} 60 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -40 -280 0 0 {name=MPU[19:0]
+C {sky130_fd_pr/pfet_01v8.sym} -40 -280 0 0 {name=MPU[16:0]
 W=0.42
 L=15
 nf=1
@@ -46,13 +47,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -310 0 1 {name=l5 lab=FT,FLOOR[18:0]}
+C {devices/lab_pin.sym} -20 -310 0 1 {name=l5 lab=FT,FLOOR[15:0]}
 C {devices/lab_pin.sym} -60 -280 0 0 {name=l6 lab=G1}
-C {devices/lab_pin.sym} -20 -250 0 1 {name=l7 lab=FLOOR[18:0],S}
+C {devices/lab_pin.sym} -20 -250 0 1 {name=l7 lab=FLOOR[15:0],S}
 C {devices/lab_pin.sym} -20 -280 0 1 {name=l8 lab=VDD}
-T {floor of 20 segments of 0.42/15 with the gates on G1: 20 to 58 nA with the core off,
-a tenth to a third of that at the final G1, so it fires from zero current
-and the sense wins well below the final current at every corner} 60 -290 0 0 0.2 0.2 {}
+T {floor of 17 segments of 0.42/15 with the gates on G1. It fires from zero current,
+and the sense wins below the final current at every corner. With 20 segments the
+release came later at 1.62 V, where the start-up already settles last} 60 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -40 -180 0 0 {name=MSENSE
 W=11.34
 L=4.41
@@ -152,7 +153,7 @@ C {devices/lab_pin.sym} 620 -180 0 0 {name=l26 lab=S}
 C {devices/lab_pin.sym} 660 -150 0 1 {name=l27 lab=LIM0}
 C {devices/lab_pin.sym} 660 -180 0 1 {name=l28 lab=VSS}
 T {no hold current after release} 740 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -80 0 0 {name=MLIM[15:0]
+C {sky130_fd_pr/nfet_01v8.sym} 640 -80 0 0 {name=MLIM[11:0]
 W=0.5
 L=20
 nf=1
@@ -166,11 +167,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 -110 0 1 {name=l29 lab=LIM0,LIM[14:0]}
+C {devices/lab_pin.sym} 660 -110 0 1 {name=l29 lab=LIM0,LIM[10:0]}
 C {devices/lab_pin.sym} 620 -80 0 0 {name=l30 lab=PD_B}
-C {devices/lab_pin.sym} 660 -50 0 1 {name=l31 lab=LIM[14:0],VSS}
+C {devices/lab_pin.sym} 660 -50 0 1 {name=l31 lab=LIM[10:0],VSS}
 C {devices/lab_pin.sym} 660 -80 0 1 {name=l32 lab=VSS}
-T {hold current, 16 segments of 0.5/20 at full gate drive, 125 to 285 nA} 740 -90 0 0 0.2 0.2 {}
+T {hold current, 12 segments of 0.5/20 at full gate drive. It follows VDD, so more
+would overshoot at fs_cold and 1.98 V and less would settle late at 1.62 V} 740 -90 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 640 20 0 0 {name=MVC
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -10 0 1 {name=l94 lab=VBC}
+C {devices/lab_pin.sym} 620 20 0 0 {name=l95 lab=S}
+C {devices/lab_pin.sym} 660 50 0 1 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 660 20 0 1 {name=l97 lab=VSS}
+T {holds VBC at VSS while the injector pulls, so every cascode conducts.
+After release VBC rises to its bias from below through its own diode} 740 10 0 0 0.2 0.2 {}
 
 T {FAST PULL} 1300 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -380 0 0 {name=MSTR[1:0]

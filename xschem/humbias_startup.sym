@@ -7,27 +7,30 @@ template="name=xstartup"
 V {}
 S {}
 E {}
-L 4 -100 -100 100 -100 {}
-L 4 100 -100 100 100 {}
-L 4 100 100 -100 100 {}
-L 4 -100 100 -100 -100 {}
-B 5 -122.5 -77.5 -117.5 -72.5 {name=VDD dir=inout}
-L 7 -120 -75 -100 -75 {}
-T {VDD} -95 -81 0 0 0.2 0.2 {}
-B 5 -122.5 -47.5 -117.5 -42.5 {name=VSS dir=inout}
-L 7 -120 -45 -100 -45 {}
-T {VSS} -95 -51 0 0 0.2 0.2 {}
-B 5 -122.5 -17.5 -117.5 -12.5 {name=G1 dir=inout}
-L 7 -120 -15 -100 -15 {}
-T {G1} -95 -21 0 0 0.2 0.2 {}
-B 5 -122.5 12.5 -117.5 17.5 {name=VBP dir=inout}
-L 7 -120 15 -100 15 {}
-T {VBP} -95 9 0 0 0.2 0.2 {}
-B 5 -122.5 42.5 -117.5 47.5 {name=PD dir=inout}
-L 7 -120 45 -100 45 {}
-T {PD} -95 39 0 0 0.2 0.2 {}
-B 5 -122.5 72.5 -117.5 77.5 {name=PD_B dir=inout}
-L 7 -120 75 -100 75 {}
-T {PD_B} -95 69 0 0 0.2 0.2 {}
-T {@symname} -60 -120 0 0 0.25 0.25 {}
-T {@name} 30 80 0 0 0.25 0.25 {}
+L 4 -100 -115 100 -115 {}
+L 4 100 -115 100 115 {}
+L 4 100 115 -100 115 {}
+L 4 -100 115 -100 -115 {}
+B 5 -122.5 -92.5 -117.5 -87.5 {name=VDD dir=inout}
+L 7 -120 -90 -100 -90 {}
+T {VDD} -95 -96 0 0 0.2 0.2 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=VSS dir=inout}
+L 7 -120 -60 -100 -60 {}
+T {VSS} -95 -66 0 0 0.2 0.2 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=G1 dir=inout}
+L 7 -120 -30 -100 -30 {}
+T {G1} -95 -36 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VBP dir=inout}
+L 7 -120 0 -100 0 {}
+T {VBP} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=VBC dir=inout}
+L 7 -120 30 -100 30 {}
+T {VBC} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=PD dir=inout}
+L 7 -120 60 -100 60 {}
+T {PD} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=PD_B dir=inout}
+L 7 -120 90 -100 90 {}
+T {PD_B} -95 84 0 0 0.2 0.2 {}
+T {@symname} -60 -135 0 0 0.25 0.25 {}
+T {@name} 30 95 0 0 0.25 0.25 {}
