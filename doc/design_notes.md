@@ -131,3 +131,22 @@ The whole `signoff run signoff/humbias.toml -j 5`, with the model bench at five 
 The first `.ci/run` on a clean clone with the model, the logic and the flow took 30 min 26 s of wall time, green, over the 30 minutes it is allowed. The circuit had not changed since the run of 13 min 42 s, but one lo run now took 62 s on an idle machine against 40 s then with all 8 cores busy, so this host is slower, and about 190 CPU minutes went into the rows. ngspice's statistics (`.option acct`) on the lo deck at tt showed 18,429 Newton iterations over 1205 time points, with 33 s of the 49 s in loading the matrix and 12 s in factoring it. With `.option klu` in the bench harness the same deck took 32 s and gave the same currents to 7 digits. Over every bench at the five corners without samples (`signoff sim signoff/humbias.toml lo hi line swing startup supply function drift model --samples 0 -j 8`) lo, hi, supply, function, drift and model agreed to 4 or more digits; the transient figures moved by up to 2% of themselves (settling error at ss, high range, 3.37% to 3.44%; line sensitivity at ss, 0.410 to 0.416 %/V; start-up peak at fs_cold, 206.4% to 206.2%), which is the spread of the time step, not of the circuit. The plots, doc/diagnostics.md and doc/crossings.md were run with the default solver before this change.
 
 The whole `.ci/run` on a clean clone of the commit that brought in KLU, with an empty HOME, then took 17 min 31 s of wall time: 817 s for the rows of humbias and 74 s for its faults check, with SIGNOFF OPEN for humbias (only startup_peak open, three planted faults caught) and SIGNOFF PASS for humbias_array. The datasheet and the README take their figures from that run. `make spread` rerun with KLU on 3 cores after that run wrote doc/spread.md unchanged, in about 8 minutes.
+
+## Start-up, second version
+
+The first start-up missed its own peak row at high range (206% at fs_cold) and released at a level that followed the supply: about half the final current at 1.62 V and up to 1.4 times it at 1.98 V. We measured the injection at ss, 1.62 V, 0 C, low range, 10 us ramp on the schematic before changing the budget (a schematic-only copy of the startup bench that also saves the injector's current and node S):
+
+| Phase | From, to (after the ramp's end) | What happens |
+|---|---|---|
+| S rises | 0 to 8 us | the floor chain charges S to the supply |
+| Fast pull | 8 to 25 us | the injector sinks 1.2 to 1.35 uA and VBP falls from 1.58 V to 0.59 V |
+| Hold | 25 to 62 us | the injector sinks about 0.1 uA, the outputs sit at 51 to 57%, G1 charges from 0.11 V to 0.44 V |
+| Tail | 62 to 149 us | S falls at 60% of the final current and the core's own loop takes the outputs within 5% |
+
+Most of the time goes into the tail from a release at about half the final current, and the hold level sets that release. These changes were made, each with its runs in doc/attempts/startup_time-1.md to -3.md.
+
+- VBC is held at VSS while the injector pulls (MVC, gate on S), so every cascode conducts during the pull and VBC rises to its bias from below after release. VBC became a port of humbias_array and humbias_startup. The worst peak fell from 206% to 141%, and the locked startup row at ss from 3.44% to about 1%.
+- The hold chain went from 16 to 12 segments and the floor from 20 to 17, which moves the slow cases at 1.62 V towards 150 us and the fast ones at 1.98 V towards 150%.
+- A release detector that reads the core's X node tracked the final current in principle, but a copy of M2 on X either moved the core by 3 to 12% or was too slow to stop the injector. It was dropped.
+
+The floor and the hold current are still set by devices at full gate drive, so the release still follows VDD, and startup_peak and startup_time are each missed by a few points at one end of the supply (signoff/pending). A hold current that tracks I_REF needs a reference that exists before the core runs, such as a small replica of the core on VBP; that is the next step.
