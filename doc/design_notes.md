@@ -65,6 +65,17 @@ The array is drawn by layout/humbias_array.tcl in one Magic run of about 14 s. T
 - Labels written as xcore/N1 were lost in the extraction of a faulty layout. Inner nets are now labelled with plain names.
 - The cell was 40,564 um2 once the taps were in, over the 40,000 um2 budget. Nets with a single terminal in a lane zone now share one lane, and pitches and margins were tightened, giving 39,359 um2.
 
+## Layout of humbias_startup
+
+The start-up is drawn by layout/humbias_startup.tcl in one Magic run of about 0.5 s. Its 15 devices sit in five rows: the two 0.5/20 limiter segments on a row each, the inverter and the switches on a third, the copies of M1 and M2 (MSR and MNC) side by side on a fourth, and the PMOS pair with the inverter's PMOS in the n-well above. Each row has a zone of metal2 lanes above it, and a net with lanes in more than one zone gets a metal3 bus. The cell is about 28 by 35 um, 971 um2 by the area figure of `signoff run signoff/humbias_startup.toml`, against a budget of 5,000 um2.
+
+- The provisional schematic netlisted with xschem exit code 10 and a subcircuit line of six ports, because xschem takes a schematic's port list from its symbol, which lacked VBC and X. The symbol now has both after VBP, drawn below the old pins so that the top level keeps its wiring and leaves the two new pins open until its own schematic changes.
+- DRC in the kit's KLayout deck and in Magic's rules, LVS (15 devices and 8 ports) and extraction (125 fF of wiring) passed at the first `signoff run`. A variant of the script with MNC at 3.313 um, a third limiter segment and a PMOS drain on VSS also passed DRC (`signoff run --only drc`), so the table can change without new spacing rules.
+- The supply current row is missed at ff, 54.5 nA against at most 50 nA, while tt and ss give 13.9 and 3.5 nA. The bench holds G1 at 0.45 V and X at 0.09 V at every corner, and at ff the MNC copy still outweighs MSR there, so T stays at 0.14 V, S stays high and the injector keeps drawing 1.88 uA from VBP (leak_na, with T and S read in a schematic run of the bench at ff). That is a matter of the start-up's sizes, not of the layout.
+- vbc_pull_ua reads 153 to 231 uA, because MVC is fully on against an ideal source that holds VBC at 0.8 V.
+
+The array already labels X and VBC on metal in its top cell. With VBC and X added to the port list of its netlist, `signoff run --only lvs` on the array matched 364 devices and 14 ports, so both are found once its schematic makes them ports.
+
 ## Core probes two levels below the drawn cell
 
 With the extracted array in the models configuration, lo failed at tt with "singular matrix: check node xdut.xarray.xcore.x" and "Transient op failed". signoff rewrites a probe one level below the drawn cell to the flat name (xdut.xcore.n1 becomes xdut.xcore_n1 when the array is the DUT), but here the drawn cell is xarray inside the top level, so v(xdut.xarray.xcore.n1) was left as written, and the `.meas` with `par()` on it made a floating node. N1, N2 and X are now ports of humbias_core on nets of the array, so the benches probe v(xdut.xarray.n1), which names the same net in the schematic and in the extraction.
