@@ -74,7 +74,7 @@ def test_symbol_pins_follow_the_spice_port_order(cell):
 # THE COMPARISON ITSELF
 def test_a_swapped_net_is_reported():
     text = REFERENCE.read_text()
-    swapped = text.replace("xstartup VDD VSS G1 VBP PD PD_B", "xstartup VDD VSS G1 VBP PD_B PD")
+    swapped = text.replace("xstartup VDD VSS G1 VBP VBC PD PD_B", "xstartup VDD VSS G1 VBP VBC PD_B PD")
     assert swapped != text
     problems = differences(top_level(swapped), top_level(text))
     assert len(problems) == 1 and problems[0].startswith("XSTARTUP")
