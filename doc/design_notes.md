@@ -67,14 +67,27 @@ The array is drawn by layout/humbias_array.tcl in one Magic run of about 14 s. T
 
 ## Layout of humbias_startup
 
-The start-up is drawn by layout/humbias_startup.tcl in one Magic run of about 0.5 s. Its 15 devices sit in five rows: the two 0.5/20 limiter segments on a row each, the inverter and the switches on a third, the copies of M1 and M2 (MSR and MNC) side by side on a fourth, and the PMOS pair with the inverter's PMOS in the n-well above. Each row has a zone of metal2 lanes above it, and a net with lanes in more than one zone gets a metal3 bus. The cell is about 28 by 35 um, 971 um2 by the area figure of `signoff run signoff/humbias_startup.toml`, against a budget of 5,000 um2.
+The start-up is drawn by layout/humbias_startup.tcl in one Magic run of 2.5 s. Its 75 devices sit in a substrate-tap ring and an n-well-tie ring.
 
-- The provisional schematic netlisted with xschem exit code 10 and a subcircuit line of six ports, because xschem takes a schematic's port list from its symbol, which lacked VBC and X. The symbol now has both after VBP, drawn below the old pins so that the top level keeps its wiring and leaves the two new pins open until its own schematic changes.
-- DRC in the kit's KLayout deck and in Magic's rules, LVS (15 devices and 8 ports) and extraction (125 fF of wiring) passed at the first `signoff run`. A variant of the script with MNC at 3.313 um, a third limiter segment and a PMOS drain on VSS also passed DRC (`signoff run --only drc`), so the table can change without new spacing rules.
-- The supply current row is missed at ff, 54.5 nA against at most 50 nA, while tt and ss give 13.9 and 3.5 nA. The bench holds G1 at 0.45 V and X at 0.09 V at every corner, and at ff the MNC copy still outweighs MSR there, so T stays at 0.14 V, S stays high and the injector keeps drawing 1.88 uA from VBP (leak_na, with T and S read in a schematic run of the bench at ff). That is a matter of the start-up's sizes, not of the layout.
-- vbc_pull_ua reads 153 to 231 uA, because MVC is fully on against an ideal source that holds VBC at 0.8 V.
+- The three NMOS chains (MLIM, MNB and MSTR, 46 segments of 0.5/20) run in 23 rows of two segments, left to right and back. Consecutive segments share no diffusion and are joined by a metal1 strip, and a row turns on a metal1 riser outside its end. The gate strips of a row are joined along the top, and a metal1 spine over the first column joins the rows of a chain. A substrate tap strip after row 11 keeps every diffusion within 15 um of a tie.
+- MSENSE stands at the foot of a column right of the chains, with MHOLD, MVC and MSWF beside it and MINJ, MSWL, MSWB and MNI above.
+- In the n-well the floor chain (MPU, 17 segments of 0.42/15) runs in nine rows in the same way, and MPW and MPB stand beside it with MPUE and MPI on top of MPW.
 
-The array already labels X and VBC on metal in its top cell. With VBC and X added to the port list of its netlist, `signoff run --only lvs` on the array matched 364 devices and 14 ports, so both are found once its schematic makes them ports.
+Small devices rise into a zone of metal2 lanes above their row, one lane for each net. A tall device (MSENSE, MPW, MPB) takes its vias where its strips cross those lanes, and its gate is tapped on its lower gate strip. VSS and VDD lanes run to the nearer side of their ring, and every other net with lanes at more than one height gets a metal3 bus. Each bus goes on the nearest free track where no lane of its net, stretched to the bus, comes within metal2 spacing of a lane of another net, and the script stops on any lane that still does.
+
+The cell is 59.7 by 66.3 um, 3,965 um2 by the area figure of `signoff run signoff/humbias_startup.toml`, against a budget of 5,000 um2. The NMOS chains set its height, and about 300 um2 above the column stays empty.
+
+DRC in the kit's KLayout deck and in Magic's rules, LVS (75 devices and 7 ports) and extraction (534 fF of wiring) passed at the first run, and so did the row. The bench drives G1, VBP and VBC through the pins, VBC through 100 kOhm, holds the core off for 300 us and then at its final point (`signoff sim signoff/humbias_startup.toml startup_cell` on the extracted cell):
+
+| Corner | Pull on VBP, core off | VBC, core off | Supply current, final point | Leakage into VBP, final point |
+|---|---|---|---|---|
+| tt | 1.91 uA | 10.7 mV | 11.5 nA | 0.74 pA |
+| ss | 1.38 uA | 7.5 mV | 3.8 nA | 0.55 pA |
+| ff | 2.34 uA | 14.6 mV | 25.4 nA | 1.05 pA |
+
+MSENSE's gate net and its width are each a field of its line in the script's device table, so a circuit fault on the sense is planted in the layout by changing that one line. Both planted variants (gate on VBP, and W = 1.134 um) drew, passed DRC and matched their own patched schematics in LVS. Against the unpatched schematic LVS failed as it should, with "port G1 lacks 1 nfet_01v8 gate" and with "XMSENSE is nfet_01v8 W=11.34 L=4.41 in the schematic and W=1.13 L=4.41 in the layout" (`signoff run --only drc,lvs` in scratch copies). At 1.134 um MSENSE is short enough to rise into the lane zone like the switches beside it. Note that the planted width fault's schematic patch applies to the final schematic only with fuzz 2, because its context lines still quote the comment of the 20-segment floor.
+
+The array's LVS matched 364 devices and 13 ports once VBC became a port of its schematic (`signoff run signoff/humbias_array.toml --only lvs`).
 
 ## Core probes two levels below the drawn cell
 
