@@ -65,6 +65,30 @@ The array is drawn by layout/humbias_array.tcl in one Magic run of about 14 s. T
 - Labels written as xcore/N1 were lost in the extraction of a faulty layout. Inner nets are now labelled with plain names.
 - The cell was 40,564 um2 once the taps were in, over the 40,000 um2 budget. Nets with a single terminal in a lane zone now share one lane, and pitches and margins were tightened, giving 39,359 um2.
 
+## Layout of humbias_startup
+
+The start-up is drawn by layout/humbias_startup.tcl in one Magic run of 2.5 s. Its 75 devices sit in a substrate-tap ring and an n-well-tie ring.
+
+- The three NMOS chains (MLIM, MNB and MSTR, 46 segments of 0.5/20) run in 23 rows of two segments, left to right and back. Consecutive segments share no diffusion and are joined by a metal1 strip, and a row turns on a metal1 riser outside its end. The gate strips of a row are joined along the top, and a metal1 spine over the first column joins the rows of a chain. A substrate tap strip after row 11 keeps every diffusion within 15 um of a tie.
+- MSENSE stands at the foot of a column right of the chains, with MHOLD, MVC and MSWF beside it and MINJ, MSWL, MSWB and MNI above.
+- In the n-well the floor chain (MPU, 17 segments of 0.42/15) runs in nine rows in the same way, and MPW and MPB stand beside it with MPUE and MPI on top of MPW.
+
+Small devices rise into a zone of metal2 lanes above their row, one lane for each net. A tall device (MSENSE, MPW, MPB) takes its vias where its strips cross those lanes, and its gate is tapped on its lower gate strip. VSS and VDD lanes run to the nearer side of their ring, and every other net with lanes at more than one height gets a metal3 bus. Each bus goes on the nearest free track where no lane of its net, stretched to the bus, comes within metal2 spacing of a lane of another net, and the script stops on any lane that still does.
+
+The cell is 59.7 by 66.3 um, 3,965 um2 by the area figure of `signoff run signoff/humbias_startup.toml`, against a budget of 5,000 um2. The NMOS chains set its height, and about 300 um2 above the column stays empty.
+
+DRC in the kit's KLayout deck and in Magic's rules, LVS (75 devices and 7 ports) and extraction (534 fF of wiring) passed at the first run, and so did the row. The bench drives G1, VBP and VBC through the pins, VBC through 100 kOhm, holds the core off for 300 us and then at its final point (`signoff sim signoff/humbias_startup.toml startup_cell` on the extracted cell):
+
+| Corner | Pull on VBP, core off | VBC, core off | Supply current, final point | Leakage into VBP, final point |
+|---|---|---|---|---|
+| tt | 1.91 uA | 10.7 mV | 11.5 nA | 0.74 pA |
+| ss | 1.38 uA | 7.5 mV | 3.8 nA | 0.55 pA |
+| ff | 2.34 uA | 14.6 mV | 25.4 nA | 1.05 pA |
+
+MSENSE's gate net and its width are each a field of its line in the script's device table, so a circuit fault on the sense is planted in the layout by changing that one line. Both planted variants (gate on VBP, and W = 1.134 um) drew, passed DRC and matched their own patched schematics in LVS. Against the unpatched schematic LVS failed as it should, with "port G1 lacks 1 nfet_01v8 gate" and with "XMSENSE is nfet_01v8 W=11.34 L=4.41 in the schematic and W=1.13 L=4.41 in the layout" (`signoff run --only drc,lvs` in scratch copies). At 1.134 um MSENSE is short enough to rise into the lane zone like the switches beside it. Note that the planted width fault's schematic patch applies to the final schematic only with fuzz 2, because its context lines still quote the comment of the 20-segment floor.
+
+The array's LVS matched 364 devices and 13 ports once VBC became a port of its schematic (`signoff run signoff/humbias_array.toml --only lvs`).
+
 ## Core probes two levels below the drawn cell
 
 With the extracted array in the models configuration, lo failed at tt with "singular matrix: check node xdut.xarray.xcore.x" and "Transient op failed". signoff rewrites a probe one level below the drawn cell to the flat name (xdut.xcore.n1 becomes xdut.xcore_n1 when the array is the DUT), but here the drawn cell is xarray inside the top level, so v(xdut.xarray.xcore.n1) was left as written, and the `.meas` with `par()` on it made a floating node. N1, N2 and X are now ports of humbias_core on nets of the array, so the benches probe v(xdut.xarray.n1), which names the same net in the schematic and in the extraction.
