@@ -10,7 +10,7 @@ set devices {
     MSTR   nfet_01v8  0.5   20    J     B     SWF    2
     MSENSE nfet_01v8  11.34 4.41  S     G1    VSS    1
     MHOLD  nfet_01v8  1     0.5   S     PD    VSS    1
-    MVC    nfet_01v8  1     0.5   VBC   S     VSS    1
+    MVC    nfet_01v8  0.5   20    VBC   S     VSS    2
     MSWF   nfet_01v8  1     1     SWF   S     VSS    1
     MINJ   nfet_01v8  1     1     VBP   S     J      1
     MSWL   nfet_01v8  1     1     J     S     LIM0   1
@@ -253,16 +253,16 @@ proc ring {x1 y1 x2 y2 diff contact} {
 }
 
 # NMOS CHAINS
-# Two segments a row: the hold chain, the reference chain and the fast pull. A substrate tap
+# Two segments a row: the hold chain, the reference chain, the fast pull and the VBC clamp. A substrate tap
 # strip after row 11 keeps every diffusion within the 15 um latch-up distance of a tie.
 set ring_left 0.6
 set ring_bottom 0.6
 set x0 [expr {$ring_left + 1.2}]
 set nbottom [expr {$ring_bottom + 1.2}]
-set ys [stack {MLIM MNB MSTR} 2 $nbottom 11]
+set ys [stack {MLIM MNB MSTR MVC} 2 $nbottom 11]
 set tap_y [expr {([lindex $ys 11] + [lindex $ys 12]) / 2.0}]
 set r 0
-foreach name {MLIM MNB MSTR} {
+foreach name {MLIM MNB MSTR MVC} {
     lassign [chain $name $x0 [lrange $ys $r end] 2 0.3] chain_right ntop
     incr r [expr {([lindex [spec $name] 6] + 1) / 2}]
 }
@@ -270,7 +270,7 @@ foreach name {MLIM MNB MSTR} {
 # NMOS COLUMN
 # The sense stands at the foot of a column right of the chains, with the switches beside and
 # above it.
-lassign [device_row {MSENSE MHOLD MVC MSWF} [expr {$chain_right + 1.7}] $nbottom] right1 top
+lassign [device_row {MSENSE MHOLD MSWF} [expr {$chain_right + 1.7}] $nbottom] right1 top
 lassign [device_row {MINJ MSWL MSWB MNI} [expr {$chain_right + 1.7}] [expr {$top + 0.6}]] right2 top
 set nright [expr {max($right1, $right2) + 0.5}]
 set ntop [expr {max($ntop, $top)}]

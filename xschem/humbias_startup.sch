@@ -174,9 +174,9 @@ C {devices/lab_pin.sym} 660 -80 0 1 {name=l32 lab=VSS}
 T {hold current, 12 segments of 0.5/20 at full gate drive. It follows VDD, so more
 would overshoot at fs_cold and 1.98 V and less would settle late at 1.62 V} 740 -90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 640 20 0 0 {name=MVC
-W=1
-L=0.5
+C {sky130_fd_pr/nfet_01v8.sym} 640 20 0 0 {name=MVC[1:0]
+W=0.5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,12 +188,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 -10 0 1 {name=l94 lab=VBC}
+C {devices/lab_pin.sym} 660 -10 0 1 {name=l94 lab=VBC,VC[0:0]}
 C {devices/lab_pin.sym} 620 20 0 0 {name=l95 lab=S}
-C {devices/lab_pin.sym} 660 50 0 1 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 660 50 0 1 {name=l96 lab=VC[0:0],VSS}
 C {devices/lab_pin.sym} 660 20 0 1 {name=l97 lab=VSS}
 T {holds VBC at VSS while the injector pulls, so every cascode conducts.
-After release VBC rises to its bias from below through its own diode} 740 10 0 0 0.2 0.2 {}
+After release VBC rises to its bias from below through its own diode.
+Two long segments let VBC fall over about a microsecond: a 1/0.5 clamp
+emptied the cascodes' source nodes into the outputs as a 3.7 times spike} 740 10 0 0 0.2 0.2 {}
 
 T {FAST PULL} 1300 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -380 0 0 {name=MSTR[1:0]
