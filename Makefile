@@ -4,12 +4,16 @@ TARGET ?= 20n
 CONFIG := signoff/humbias.toml
 
 CELLS := humbias_core humbias_mirror humbias_outbank humbias_array humbias_startup humbias
+LAYOUT_CELLS := humbias_array
 BENCHES := lo hi line swing startup supply function drift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlist kit size bench mc diag crossings test clean
+
+# A failed step leaves no target behind that a later make would take as up to date.
+.DELETE_ON_ERROR:
 
 all: netlist layout flow build/model/humbias.osdi
 
@@ -25,20 +29,29 @@ build/xschem/humbias_array.spice: xschem/humbias_core.sch xschem/humbias_mirror.
 build/xschem/humbias.spice: xschem/humbias_array.sch xschem/humbias_startup.sch xschem/humbias_core.sch xschem/humbias_mirror.sch xschem/humbias_outbank.sch
 
 # LAYOUT
+# Each drawn cell has its script layout/CELL.tcl and its configuration signoff/CELL.toml.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-png
+.PHONY: gds layout layout-png
+
+gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+layout: $(LAYOUT_CELLS:%=build/extracted/%.spice)
 
 # Magic exits 0 even when the script stops on an error, so the GDS itself is checked.
-layout:
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@rm -f build/layout/humbias_array.gds
-	$(MAGIC) layout/humbias_array.tcl > build/layout/humbias_array.log 2>&1 || { tail -20 build/layout/humbias_array.log; exit 1; }
-	@test -s build/layout/humbias_array.gds || { tail -20 build/layout/humbias_array.log; echo "Magic wrote no GDS"; exit 1; }
-	@grep '^humbias_array:' build/layout/humbias_array.log
+	@rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "Magic wrote no $@"; exit 1; }
+	@grep '^$*:' build/layout/$*.log || true
 
-layout-png: layout
-	$(PYTHON_EXE) layout/humbias_array_png.py build/layout/humbias_array.gds doc/humbias_array.png
+# signoff extract matches the layout with netgen, and exits 1 without a netlist on a mismatch.
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $* --out build/extract/$*
+
+layout-png: build/layout/humbias_array.gds
+	$(PYTHON_EXE) layout/humbias_array_png.py $< doc/humbias_array.png
 
 # SIZING
 kit:

@@ -96,7 +96,8 @@ make test               # sizing, netlist and logic tests, signoff run of both c
 | Target | What it does |
 |---|---|
 | `make netlist` | writes the SPICE netlist of every schematic to build/xschem/ |
-| `make layout` | draws humbias_array in Magic (build/layout/humbias_array.gds) |
+| `make gds` | draws every cell of LAYOUT_CELLS in Magic (build/layout/CELL.gds) |
+| `make layout` | draws every cell of LAYOUT_CELLS, then matches each with its schematic and extracts it with `signoff extract` (build/extracted/CELL.spice), and stops on a mismatch |
 | `make logic` | runs the Icarus benches of the control logic |
 | `make flow` | runs the kit's OpenROAD flow on the control logic and prints its slacks and violations |
 | `make ctrl-netlist` | rewrites spice/humbias_ctrl.spice from the flow's final netlist |
