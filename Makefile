@@ -7,6 +7,7 @@ CELLS := humbias_core humbias_mirror humbias_outbank humbias_array humbias_start
 LAYOUT_CELLS := humbias_array
 BENCHES := lo hi line swing startup supply function drift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PACKAGES := build/requirements.stamp
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
@@ -16,6 +17,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 .DELETE_ON_ERROR:
 
 all: netlist layout flow build/model/humbias.osdi
+
+# PYTHON PACKAGES
+build/%.stamp: %.txt
+	$(PYTHON) -m pip install --quiet -r $<
+	@mkdir -p build
+	@touch $@
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -54,18 +61,16 @@ layout-png: build/layout/humbias_array.gds
 	$(PYTHON_EXE) layout/humbias_array_png.py $< doc/humbias_array.png
 
 # SIZING
-kit:
+kit: $(PACKAGES)
 	$(PYTHON) -m humbias.kit --corner tt --out design/kit_tt.toml
 
-size:
+size: $(PACKAGES)
 	$(PYTHON) -m humbias.size --target $(TARGET) --out design/humbias_units.toml
 
 # BENCHES
-bench: netlist layout
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+# One call runs the benches side by side on the cores. JOBS=N limits them to N cores.
+bench: $(PACKAGES) netlist layout
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 $(if $(JOBS),-j $(JOBS)) --out build/bench
 
 mc: netlist layout
 	signoff sim $(CONFIG) lo --corner tt --samples 30
@@ -80,10 +85,10 @@ crossings: netlist layout
 	$(PYTHON) benches/records.py crossings --out doc/crossings.md
 
 # PLOTS
-# Not run in CI. Needs matplotlib, and takes about 40 minutes on 2 cores, most of it the 30 samples.
+# Not run in CI. Takes about 40 minutes on 2 cores, most of it the 30 samples.
 .PHONY: plots
 
-plots: netlist layout
+plots: $(PACKAGES) build/requirements-plots.stamp netlist layout
 	$(PYTHON) benches/plots.py --out doc
 
 # CONTROL LOGIC
@@ -106,15 +111,15 @@ build/model/humbias.osdi: model/humbias.va
 	openvaf $< -o $@
 	@test -s $@ || { echo "OpenVAF wrote no $@"; exit 1; }
 
-model: netlist layout build/model/humbias.osdi
+model: $(PACKAGES) netlist layout build/model/humbias.osdi
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/run
 
 # Runs the 30-sample lo and hi benches too, about half an hour on 3 cores. Not part of CI.
-spread: netlist layout build/model/humbias.osdi
+spread: $(PACKAGES) netlist layout build/model/humbias.osdi
 	$(PYTHON) -m humbias.spread --out doc/spread.md
 
 # TESTS
-test: netlist layout flow build/model/humbias.osdi
+test: $(PACKAGES) netlist layout flow build/model/humbias.osdi
 	$(MAKE) size
 	@git diff --quiet -- design || { echo "design/ differs from what make size writes"; git diff --stat -- design; exit 1; }
 	$(PYTHON) -m pytest -q tests

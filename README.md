@@ -79,18 +79,11 @@ The array alone (`signoff run signoff/humbias_array.toml`) passes DRC in the kit
 
 The project needs the `signoff` command on the path, the tested sign-off of this machine, with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The full datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-Set up with two commands:
+Set up and check the project with two commands. Each installs the Python packages of requirements.txt first (numpy, scipy, pytest) and builds the netlists and the layout it needs.
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib    # matplotlib only for make plots
-make all                # netlists, layout, control flow and the compiled model
-```
-
-Then:
-
-```
-make bench CORNER=tt    # every transistor bench at one corner, on the extracted array
-make test               # sizing, netlist and logic tests, signoff run of both configurations, then the pending list
+make bench CORNER=tt    # every transistor bench at one corner, on the extracted array, in one signoff sim call
+make test               # the control flow and the compiled model, then sizing, netlist and logic tests, signoff run of both configurations, and the pending list
 ```
 
 | Target | What it does |
@@ -98,12 +91,13 @@ make test               # sizing, netlist and logic tests, signoff run of both c
 | `make netlist` | writes the SPICE netlist of every schematic to build/xschem/ |
 | `make gds` | draws every cell of LAYOUT_CELLS in Magic (build/layout/CELL.gds) |
 | `make layout` | draws every cell of LAYOUT_CELLS, then matches each with its schematic and extracts it with `signoff extract` (build/extracted/CELL.spice), and stops on a mismatch |
+| `make bench CORNER=c JOBS=n` | every transistor bench at corner c in one `signoff sim` call, on n cores (all by default) |
 | `make logic` | runs the Icarus benches of the control logic |
 | `make flow` | runs the kit's OpenROAD flow on the control logic and prints its slacks and violations |
 | `make ctrl-netlist` | rewrites spice/humbias_ctrl.spice from the flow's final netlist |
 | `make model` | compiles the Verilog-A model and runs its bench at tt, which prints the model's parameters and its agreement with the transistors |
 | `make spread` | runs the model over 2000 fixed-seed mismatch samples and compares it with the 30-sample transistor runs (doc/spread.md, about half an hour) |
-| `make plots` | reruns the plot benches and redraws doc/plot_*.png (about 40 minutes) |
+| `make plots` | installs matplotlib (requirements-plots.txt), reruns the plot benches and redraws doc/plot_*.png (about 40 minutes) |
 | `make mc` | the 30-sample mismatch benches alone |
 | `make size TARGET=20n` | resizes the core and rewrites design/humbias_units.toml |
 | `make kit` | repeats the PDK characterisation |
