@@ -131,3 +131,7 @@ The whole `signoff run signoff/humbias.toml -j 5`, with the model bench at five 
 The first `.ci/run` on a clean clone with the model, the logic and the flow took 30 min 26 s of wall time, green, over the 30 minutes it is allowed. The circuit had not changed since the run of 13 min 42 s, but one lo run now took 62 s on an idle machine against 40 s then with all 8 cores busy, so this host is slower, and about 190 CPU minutes went into the rows. ngspice's statistics (`.option acct`) on the lo deck at tt showed 18,429 Newton iterations over 1205 time points, with 33 s of the 49 s in loading the matrix and 12 s in factoring it. With `.option klu` in the bench harness the same deck took 32 s and gave the same currents to 7 digits. Over every bench at the five corners without samples (`signoff sim signoff/humbias.toml lo hi line swing startup supply function drift model --samples 0 -j 8`) lo, hi, supply, function, drift and model agreed to 4 or more digits; the transient figures moved by up to 2% of themselves (settling error at ss, high range, 3.37% to 3.44%; line sensitivity at ss, 0.410 to 0.416 %/V; start-up peak at fs_cold, 206.4% to 206.2%), which is the spread of the time step, not of the circuit. The plots, doc/diagnostics.md and doc/crossings.md were run with the default solver before this change.
 
 The whole `.ci/run` on a clean clone of the commit that brought in KLU, with an empty HOME, then took 17 min 31 s of wall time: 817 s for the rows of humbias and 74 s for its faults check, with SIGNOFF OPEN for humbias (only startup_peak open, three planted faults caught) and SIGNOFF PASS for humbias_array. The datasheet and the README take their figures from that run. `make spread` rerun with KLU on 3 cores after that run wrote doc/spread.md unchanged, in about 8 minutes.
+
+## make bench in one call
+
+`make bench` called `signoff sim` once per bench, so each bench waited for the one before it and most cores sat idle. It now hands every bench of BENCHES to one call, which runs them side by side. On a fresh clone of the commit that made this change, with scipy and pytest not yet installed, `make bench CORNER=tt JOBS=3` took 3 min 36 s of wall time and 531 CPU seconds on 3 cores. That time covers the package install (10 s), the netlists, Magic (15 s), the extraction of the array (8 s) and the one `signoff sim` call (182 s), which made the 13 runs of the tt corner on the extracted array.
