@@ -32,3 +32,31 @@ def test_missing_or_garbled_rows_fail(text):
 def test_missing_bench_fails():
     with pytest.raises(ValueError):
         records.figure_lines(OUTPUT, "diag")
+
+
+DIAG = (ROOT / "tests" / "cases" / "records_diag_output.txt").read_text()
+
+
+def test_diagnostic_rows_give_each_corner_at_both_supplies():
+    rows = records.diagnostic_rows(DIAG)
+    assert [(corner, supply) for corner, supply, _ in rows] == [
+        (corner, supply) for corner in ["tt", "ss", "ff", "sf_hot", "fs_cold"] for supply in ["1.62", "1.98"]]
+    figures = dict(zip(records.DIAG_FIGURES, rows[9][2]))
+    assert (figures["release_us"], figures["release_pct"], figures["startup_na"]) == ("45.346", "143.12", "17.67")
+
+
+def test_diagnostic_rows_do_not_follow_the_printed_order():
+    lines = DIAG.splitlines()
+    assert records.diagnostic_rows("\n".join(reversed(lines))) == records.diagnostic_rows(DIAG)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("diag ff vdd=1.98", "diag ff vdd=1.8"),
+    lambda text: text.replace("diag ss vdd=1.62", "diag ss vdd=1.98"),
+    lambda text: text.replace("release_pct=143.12", "release_pct=nan"),
+    lambda text: text.replace(", startup_na=17.67", ""),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("diag tt vdd=1.62")),
+])
+def test_missing_repeated_or_garbled_diag_runs_fail(change):
+    with pytest.raises(ValueError):
+        records.diagnostic_rows(change(DIAG))
