@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, and once more, with the plan for the layout, after the first circuit had met every transistor row on the schematic. Each finding came with a failing case worked by hand, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
+The plan was reviewed twice before any circuit existed, once more, with the plan for the layout, after the first circuit had met every transistor row on the schematic, and again, with the plan for the second start-up and the macro, after the drawn array had signed off. Each finding came with a failing case, worked by hand or, in the last review, taken from runs of the landed design, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,43 @@ The plan was reviewed twice before any circuit existed, and once more, with the 
      - a required test tested nothing
      - acm.core_products gives K and M for the tool and the test. The tool writes the area figure of merit with the unit counts.
      - test_thesis_example_products; the thesis example's figure of merit within 5% (1.487 against 1.55) in test_acm.py
+   * - R15
+     - Device probe in the start-up bench. startup.sp finds the release from the injector's own current (@m.xdut.xstartup.xminj...[id]). Once the start-up is drawn, its extraction renumbers the devices, so that line ends every startup run on an ngspice error (20 runs at the corners, 60 under mismatch) and the binding startup row fails. It is R10 again, in the start-up.
+     - blocks startup and CI once drawn
+     - The startup bench probes nets only and takes settle_err_pct, t5_us and peak_pct from the outputs. The release is read in the diagnostic bench, which runs on the schematic.
+     - startup.sp with net probes only, on the extracted start-up at every corner; `make diag` prints the release (doc/diagnostics.md)
+   * - R16
+     - Faults on a schematic that is no longer simulated. startup_sense_on_vbp and startup_sense_tenth_width patch only the start-up's schematic and are built with `make netlist`. Once the start-up is drawn, the benches simulate its extraction, so function_tt stays near 0.23% and model_agreement under 0.85%, and the faults check fails.
+     - blocks CI once drawn
+     - Each circuit fault patches the start-up's layout script as it patches the schematic, and its build draws the layout.
+     - the circuit faults, which edit layout/humbias_startup.tcl and build with the layout; the faults check of signoff/humbias.toml must catch both
+   * - R17
+     - Release window up to the peak limit. A release at up to 1.5 times the final current lets the outputs stand at 150% at the release itself, because the sensed core current trails the outputs while branch 1 charges G1. At fs_cold, low range, 10 us ramp, the landed start-up released at 147.1 to 147.9% and the outputs peaked at 148.8 to 149.7%.
+     - degrades, puts startup_peak at risk
+     - The release lies between two thirds and 1.25 times the final current, and the outputs rise by at most 20 points after it.
+     - startup_peak at every corner and crossing; release_pct in `make diag`
+   * - R18
+     - A start-up time budget with no design change behind it. At ss, low range, 10 us ramp, the landed start-up releases 82 us after the ramp at 54% of the final current, and the outputs take another 99 us to come within 5% (t5 of 181 us, a time constant near 45 us). Moving the release to two thirds alone still leaves t5 near 175 us. At ss, high range, t5 is 189 us, and 30 mismatch samples of another seed give 184 to 197 us with a settling error of up to 4.54% at 200 us.
+     - degrades, leaves 0.46 points of the startup row under mismatch
+     - A shorter injection, whose pull stays strong until the core is near its final current, measured at ss before its budget is set. The project's own rows startup_time (t5 at most 150 us at every corner, both ranges, three ramps) and startup_mismatch at both ranges.
+     - startup_time; startup_mismatch at ss, 30 samples, both ranges
+   * - R19
+     - Macro area. The array is 170.5 by 230.4 um and the control 50 by 50 um. Placed along the long edge the two alone take 50,803 um2, and along the short edge 47,808 um2, which leaves 2 um on each side for a ring of two nets in 0.05 mm2. The array's inner pins are labels on metal3 buses inside the cell, not at its edge.
+     - the area budget fails with a usual ring
+     - Start-up and control are placed along the 170 um edge, the ring is stacked (VDD on metal3 over VSS on metal4), and the array brings its inner pins to that edge. The macro's budget is 0.055 mm2.
+     - area of signoff/humbias_macro.toml, once the macro is drawn. The macro is not built yet.
+   * - R20
+     - Benches run one after another. `make bench CORNER=tt` called `signoff sim` once for each bench, so a fresh clone took 363 s with most cores idle, against 116 s for the same rows in one call.
+     - degrades a newcomer's first run
+     - `make bench` hands every bench of BENCHES to one `signoff sim` call.
+     - the time of `make bench CORNER=tt` on a fresh clone in the design notes
+   * - R21
+     - `make layout` only drew the GDS. The specification's `make layout` draws the layout, matches it with netgen and extracts it, while the Makefile stopped at the GDS and left the match and the extraction to `signoff run`.
+     - a required make target is incomplete
+     - `make layout` draws every cell of LAYOUT_CELLS and runs `signoff extract` on each, which matches it with netgen, writes build/extracted/CELL.spice and stops on a mismatch. `make gds` only draws, and layout faults are built with it, because a build that fails counts as no catch.
+     - `make layout` in CI; the layout fault of signoff/humbias_array.toml, built with `make gds` and caught by lvs
+   * - R22
+     - A release that follows the supply. At 1.62 V the start-up lets go at 50 to 65% of the final current, and the outputs come within 5% 160 to 199 us after a 10 us ramp. At 1.98 V it lets go at 110 to 126%, and the outputs peak at up to 208%. At one point inside the supply and temperature ranges the binding startup row reads 4.88% at 200 us with no mismatch. The floor that sets the release is a PMOS from VDD, whose current grows with the supply while I_REF does not.
+     - can block the startup row inside the supply range
+     - A release threshold that tracks I_REF and not VDD. The project's own start-up rows run at both ends of the supply at every corner.
+     - startup_peak and startup_time at vdd = 1.62 and 1.98 V at every corner; release_pct at both supplies in `make diag`
