@@ -49,7 +49,7 @@ The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), wh
 
 ![humbias_array](doc/humbias_array.png)
 
-`make layout` runs layout/humbias_array.tcl in Magic, which places the kit's own devices unit by unit and wires them with straight metal2 lanes and metal3 buses, and writes build/layout/humbias_array.gds. The PMOS array (above) holds the mirror branches and the output groups in point-symmetric pairs, and the NMOS array (below) holds M1 spread through M2 and the interleaved M3 and M4 chains. Each array has a ring of dummies and a guard ring. The cell is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml`, against a budget of 40,000 um2. `make layout-png` renders the picture from the GDS.
+`make gds` runs layout/humbias_array.tcl in Magic, which places the kit's own devices unit by unit and wires them with straight metal2 lanes and metal3 buses, and writes build/layout/humbias_array.gds. `make layout` then matches it with the schematic and extracts it (build/extracted/humbias_array.spice). The PMOS array (above) holds the mirror branches and the output groups in point-symmetric pairs, and the NMOS array (below) holds M1 spread through M2 and the interleaved M3 and M4 chains. Each array has a ring of dummies and a guard ring. The cell is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml`, against a budget of 40,000 um2. `make layout-png` renders the picture from the GDS.
 
 ## Results
 
