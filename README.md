@@ -49,7 +49,7 @@ The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), wh
 
 ![humbias_array](doc/humbias_array.png)
 
-`make layout` runs layout/humbias_array.tcl in Magic, which places the kit's own devices unit by unit and wires them with straight metal2 lanes and metal3 buses, and writes build/layout/humbias_array.gds. The PMOS array (above) holds the mirror branches and the output groups in point-symmetric pairs, and the NMOS array (below) holds M1 spread through M2 and the interleaved M3 and M4 chains. Each array has a ring of dummies and a guard ring. The cell is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml`, against a budget of 40,000 um2. `make layout-png` renders the picture from the GDS.
+`make gds` runs layout/humbias_array.tcl in Magic, which places the kit's own devices unit by unit and wires them with straight metal2 lanes and metal3 buses, and writes build/layout/humbias_array.gds. `make layout` then matches it with the schematic and extracts it (build/extracted/humbias_array.spice). The PMOS array (above) holds the mirror branches and the output groups in point-symmetric pairs, and the NMOS array (below) holds M1 spread through M2 and the interleaved M3 and M4 chains. Each array has a ring of dummies and a guard ring. The cell is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml`, against a budget of 40,000 um2. `make layout-png` renders the picture from the GDS.
 
 ## Results
 
@@ -79,30 +79,25 @@ The array alone (`signoff run signoff/humbias_array.toml`) passes DRC in the kit
 
 The project needs the `signoff` command on the path, the tested sign-off of this machine, with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The full datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-Set up with two commands:
+Set up and check the project with two commands. Each installs the Python packages of requirements.txt first (numpy, scipy, pytest) and builds the netlists and the layout it needs.
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib    # matplotlib only for make plots
-make all                # netlists, layout, control flow and the compiled model
-```
-
-Then:
-
-```
-make bench CORNER=tt    # every transistor bench at one corner, on the extracted array
-make test               # sizing, netlist and logic tests, signoff run of both configurations, then the pending list
+make bench CORNER=tt    # every transistor bench at one corner, on the extracted array, in one signoff sim call
+make test               # the control flow and the compiled model, then sizing, netlist and logic tests, signoff run of both configurations, and the pending list
 ```
 
 | Target | What it does |
 |---|---|
 | `make netlist` | writes the SPICE netlist of every schematic to build/xschem/ |
-| `make layout` | draws humbias_array in Magic (build/layout/humbias_array.gds) |
+| `make gds` | draws every cell of LAYOUT_CELLS in Magic (build/layout/CELL.gds) |
+| `make layout` | draws every cell of LAYOUT_CELLS, then matches each with its schematic and extracts it with `signoff extract` (build/extracted/CELL.spice), and stops on a mismatch |
+| `make bench CORNER=c JOBS=n` | every transistor bench at corner c in one `signoff sim` call, on n cores (all by default) |
 | `make logic` | runs the Icarus benches of the control logic |
 | `make flow` | runs the kit's OpenROAD flow on the control logic and prints its slacks and violations |
 | `make ctrl-netlist` | rewrites spice/humbias_ctrl.spice from the flow's final netlist |
 | `make model` | compiles the Verilog-A model and runs its bench at tt, which prints the model's parameters and its agreement with the transistors |
 | `make spread` | runs the model over 2000 fixed-seed mismatch samples and compares it with the 30-sample transistor runs (doc/spread.md, about half an hour) |
-| `make plots` | reruns the plot benches and redraws doc/plot_*.png (about 40 minutes) |
+| `make plots` | installs matplotlib (requirements-plots.txt), reruns the plot benches and redraws doc/plot_*.png (about 40 minutes) |
 | `make mc` | the 30-sample mismatch benches alone |
 | `make size TARGET=20n` | resizes the core and rewrites design/humbias_units.toml |
 | `make kit` | repeats the PDK characterisation |

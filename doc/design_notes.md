@@ -174,3 +174,7 @@ Most of the time goes into the tail from a release at about half the final curre
 - A release detector that reads the core's X node tracked the final current in principle, but a copy of M2 on X either moved the core by 3 to 12% or was too slow to stop the injector. It was dropped.
 
 The floor and the hold current are still set by devices at full gate drive, so the release still follows VDD, and startup_peak and startup_time are each missed by a few points at one end of the supply (signoff/pending). A hold current that tracks I_REF needs a reference that exists before the core runs, such as a small replica of the core on VBP; that is the next step.
+
+## make bench in one call
+
+`make bench` called `signoff sim` once per bench, so each bench waited for the one before it and most cores sat idle. It now hands every bench of BENCHES to one call, which runs them side by side. On a fresh clone of the commit that made this change, with scipy and pytest not yet installed, `make bench CORNER=tt JOBS=3` took 3 min 36 s of wall time and 531 CPU seconds on 3 cores. That time covers the package install (10 s), the netlists, Magic (15 s), the extraction of the array (8 s) and the one `signoff sim` call (182 s), which made the 13 runs of the tt corner on the extracted array.
