@@ -4,7 +4,7 @@ TARGET ?= 20n
 CONFIG := signoff/humbias.toml
 
 CELLS := humbias_core humbias_mirror humbias_outbank humbias_array humbias_startup humbias
-LAYOUT_CELLS := humbias_array
+LAYOUT_CELLS := humbias_array humbias_startup
 BENCHES := lo hi line swing startup supply function drift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PACKAGES := build/requirements.stamp
@@ -57,8 +57,8 @@ build/layout/%.gds: layout/%.tcl
 build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $* --out build/extract/$*
 
-layout-png: build/layout/humbias_array.gds
-	$(PYTHON_EXE) layout/humbias_array_png.py $< doc/humbias_array.png
+layout-png: gds
+	$(foreach cell,$(LAYOUT_CELLS),$(PYTHON_EXE) layout/humbias_array_png.py build/layout/$(cell).gds doc/$(cell).png;)
 
 # SIZING
 kit: $(PACKAGES)

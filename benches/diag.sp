@@ -19,9 +19,9 @@ rrange rangesrc RANGE 10k
 * The blocks are placed here instead of through the harness, so that the start-up takes its supply
 * through a probe of its own (vstartup). Keep these lines in step with spice/humbias.spice.
 xctrl VDD 0 EN RANGE PD PD_B HI HI_B humbias_ctrl
-xarray VDD 0 G1 VBP VBC X PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3 humbias_array
+xarray VDD 0 G1 VBP VBC PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3 humbias_array
 vstartup VDD VDD_STARTUP 0
-xstartup VDD_STARTUP 0 G1 VBP VBC X PD PD_B humbias_startup
+xstartup VDD_STARTUP 0 G1 VBP VBC PD PD_B humbias_startup
 
 * RECEIVER LOADS
 vsense0 IOUT0 out0 0
@@ -39,7 +39,7 @@ xload3 out3 0 humbias_load
 .meas tran vg1_v avg v(g1) from=400u to=500u
 .meas tran vsg_bp_v avg par('v(VDD)-v(vbp)') from=400u to=500u
 .meas tran vds1_v avg v(xarray.n1) from=400u to=500u
-.meas tran vds2_v avg par('v(xarray.n2)-v(x)') from=400u to=500u
+.meas tran vds2_v avg par('v(xarray.n2)-v(xarray.x)') from=400u to=500u
 
 * CASCODE MARGIN AND GROUP-B LEAKAGE
 * Device parameters exist only on the schematic: extraction renumbers devices.
