@@ -29,6 +29,8 @@ let final_from = ramp_end + 650u
 let final_to = ramp_end + 750u
 
 * OUTPUTS
+* The peak is read from 10 ns on. The solver's first steps after t = 0 carried up to 35 nA at ff
+* with a 10 us ramp, a figure that moved with the time grid and not with the circuit (design notes).
 foreach out 0 1 2 3
   unlet final early peak last_out
   meas tran final avg i(vsense$out) from=$&final_from to=$&final_to
@@ -43,7 +45,7 @@ foreach out 0 1 2 3
     let t5_us = 0
   end
   print t5_us
-  meas tran peak max i(vsense$out)
+  meas tran peak max i(vsense$out) from=10n
   let peak_pct = peak/final*100
   print peak_pct
 end

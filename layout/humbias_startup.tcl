@@ -5,8 +5,8 @@ if {[catch {
 # from the left net of its first segment to the right net of its last, through nets of its own.
 #   name   model      w     l     left  gate  right  n
 set devices {
-    MLIM   nfet_01v8  0.5   20    VSS   PD_B  LIM0   12
-    MNB    nfet_01v8  0.5   20    VSS   PD_B  BP     32
+    MLIM   nfet_01v8  0.5   20    VSS   PD_B  LIM0   10
+    MNB    nfet_01v8  0.5   20    VSS   PD_B  BQ     32
     MSTR   nfet_01v8  0.5   20    J     B     SWF    2
     MSENSE nfet_01v8  11.34 4.41  S     G1    VSS    1
     MHOLD  nfet_01v8  1     0.5   S     PD    VSS    1
@@ -14,11 +14,11 @@ set devices {
     MSWF   nfet_01v8  1     1     SWF   S     VSS    1
     MINJ   nfet_01v8  1     1     VBP   S     J      1
     MSWL   nfet_01v8  1     1     J     S     LIM0   1
-    MSWB   nfet_01v8  1     1     BQ    S     BP     1
+    MSWB   nfet_01v8  1     1     BP    S     BQ     1
     MNI    nfet_01v8  1     1     B     BP    VSS    1
     MPU    pfet_01v8  0.42  15    FT    G1    S      17
     MPW    pfet_01v8  8     10    VDD   VBP   J      1
-    MPB    pfet_01v8  16    10    VDD   VBP   BQ     1
+    MPB    pfet_01v8  16    10    VDD   VBP   BP     1
     MPUE   pfet_01v8  1     0.5   VDD   PD    FT     1
     MPI    pfet_01v8  1     1     VDD   BP    B      1
 }

@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 620 -180 0 0 {name=l26 lab=S}
 C {devices/lab_pin.sym} 660 -150 0 1 {name=l27 lab=LIM0}
 C {devices/lab_pin.sym} 660 -180 0 1 {name=l28 lab=VSS}
 T {no hold current after release} 740 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -80 0 0 {name=MLIM[11:0]
+C {sky130_fd_pr/nfet_01v8.sym} 640 -80 0 0 {name=MLIM[9:0]
 W=0.5
 L=20
 nf=1
@@ -167,12 +167,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 -110 0 1 {name=l29 lab=LIM0,LIM[10:0]}
+C {devices/lab_pin.sym} 660 -110 0 1 {name=l29 lab=LIM0,LIM[8:0]}
 C {devices/lab_pin.sym} 620 -80 0 0 {name=l30 lab=PD_B}
-C {devices/lab_pin.sym} 660 -50 0 1 {name=l31 lab=LIM[10:0],VSS}
+C {devices/lab_pin.sym} 660 -50 0 1 {name=l31 lab=LIM[8:0],VSS}
 C {devices/lab_pin.sym} 660 -80 0 1 {name=l32 lab=VSS}
-T {hold current, 12 segments of 0.5/20 at full gate drive. It follows VDD, so more
-would overshoot at fs_cold and 1.98 V and less would settle late at 1.62 V} 740 -90 0 0 0.2 0.2 {}
+T {hold current, 10 segments of 0.5/20 at full gate drive. It follows VDD, so more
+would overshoot at 1.98 V and less would settle late at 1.62 V} 740 -90 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 640 20 0 0 {name=MVC[1:0]
 W=0.5
@@ -233,7 +233,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1360 -310 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1320 -280 0 0 {name=l38 lab=VBP}
-C {devices/lab_pin.sym} 1360 -250 0 1 {name=l39 lab=BQ}
+C {devices/lab_pin.sym} 1360 -250 0 1 {name=l39 lab=BP}
 C {devices/lab_pin.sym} 1360 -280 0 1 {name=l40 lab=VDD}
 T {about 15 mirror units on VBP. It outruns MNB near a quarter
 of the final current and ends the fast pull.} 1440 -290 0 0 0.2 0.2 {}
@@ -251,11 +251,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1360 -210 0 1 {name=l41 lab=BQ}
+C {devices/lab_pin.sym} 1360 -210 0 1 {name=l41 lab=BP}
 C {devices/lab_pin.sym} 1320 -180 0 0 {name=l42 lab=S}
-C {devices/lab_pin.sym} 1360 -150 0 1 {name=l43 lab=BP}
+C {devices/lab_pin.sym} 1360 -150 0 1 {name=l43 lab=BQ}
 C {devices/lab_pin.sym} 1360 -180 0 1 {name=l44 lab=VSS}
-T {no reference current after release} 1440 -190 0 0 0.2 0.2 {}
+T {cuts the reference chain after release, so BP stays high and the fast
+pull cannot fire again while S falls. On the MPB side instead, it let B
+rise before S had fallen, and the pull dropped VBP by about 50 mV at release} 1440 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -80 0 0 {name=MNB[31:0]
 W=0.5
 L=20
@@ -270,7 +272,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1360 -110 0 1 {name=l45 lab=BP,REF[30:0]}
+C {devices/lab_pin.sym} 1360 -110 0 1 {name=l45 lab=BQ,REF[30:0]}
 C {devices/lab_pin.sym} 1320 -80 0 0 {name=l46 lab=PD_B}
 C {devices/lab_pin.sym} 1360 -50 0 1 {name=l47 lab=REF[30:0],VSS}
 C {devices/lab_pin.sym} 1360 -80 0 1 {name=l48 lab=VSS}
@@ -329,6 +331,5 @@ C {devices/lab_pin.sym} 1360 230 0 1 {name=l90 lab=SWF}
 C {devices/lab_pin.sym} 1320 260 0 0 {name=l91 lab=S}
 C {devices/lab_pin.sym} 1360 290 0 1 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 1360 260 0 1 {name=l93 lab=VSS}
-T {opens the fast pull after release. Without it the pull's own
-control turns MSTR back on once S falls, and MPW then draws
-about 160 nA from VDD into J for good} 1440 230 0 0 0.2 0.2 {}
+T {opens the fast pull after release, so that no path from J to VSS
+is left, whatever B does in power-down} 1440 230 0 0 0.2 0.2 {}

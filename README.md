@@ -14,9 +14,10 @@ Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 r
            │ │ humbias_core M1..M4,    │ N1, N2, X (probes)    │              │
            │ │ cascodes M1C, M2C       │                       │              │
            │ └─────────────────────────┘                       │              │
-           └───────────┬──────────┬────────────────────────────┼──────────────┘
-                    G1 │      VBP │ ▲ PD, PD_B                 │
-           humbias_startup (senses G1, pulls VBP)              │
+           └───────────┬──────────┬──────────┬─────────────────┼──────────────┘
+                    G1 │      VBP │      VBC │ ▲ PD, PD_B      │
+           humbias_startup (drawn: senses G1, pulls VBP,       │
+                            holds VBC low while it pulls)      │
  EN, RANGE ──► humbias_ctrl (sky130_fd_sc_hd) ── PD, PD_B, HI, HI_B
 ```
 
@@ -38,18 +39,22 @@ Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 r
 | humbias_mirror | xschem/humbias_mirror.sch | PMOS unit of two 2.63/20 um segments, 12 units in the diode branch, 12 in branch 1, 24 in branch 3 (k1 = 2), VBC bias fed from one uncascoded unit |
 | humbias_outbank | xschem/humbias_outbank.sch | per output one unit on VBC and nine on VBC_B, each under its own cascode |
 | humbias_array | xschem/humbias_array.sch, layout/humbias_array.tcl | core, mirror and output bank, drawn as one common-centroid unit array |
-| humbias_startup | xschem/humbias_startup.sch | sense unit on G1 against a G1-gated floor, injector on VBP with a hold current that a VBP copy takes over, fast pull while VBP is far from its final value |
+| humbias_startup | xschem/humbias_startup.sch, layout/humbias_startup.tcl | sense unit on G1 against a G1-gated floor, injector on VBP with a hold current that a VBP copy takes over, fast pull while VBP is far from its final value, and a clamp that holds VBC at VSS while the injector pulls |
 | humbias_ctrl | rtl/humbias_ctrl.sv, flow/, spice/humbias_ctrl.spice | PD = not EN, HI = EN and RANGE, with complements, as synthesisable SystemVerilog; the kit's OpenROAD flow (sky130hd) places and routes it, and `make ctrl-netlist` writes its gate netlist for the transistor benches from the flow's final netlist (generated, committed with humbias/ctrl_netlist.py) |
 | humbias | xschem/humbias.sch, xschem/humbias.sym, spice/humbias.spice | top level: array, start-up and control; the symbol places the IP as one block, and a test compares the schematic's netlist with spice/humbias.spice |
 | model | model/humbias.va | Verilog-A model of the whole IP with the top level's ports, compiled by OpenVAF into build/model/humbias.osdi |
 
-The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), which writes design/humbias_units.toml with the area figure of merit of the thesis (Chapter 4). The start-up and the control stay schematic. Every bench includes benches/humbias_harness.spice (supply, pins, top level, receiver loads and probes) and holds only its stimulus and measurements.
+The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), which writes design/humbias_units.toml with the area figure of merit of the thesis (Chapter 4). The control is placed and routed by the OpenROAD flow; the array and the start-up are drawn in Magic. Every bench includes benches/humbias_harness.spice (supply, pins, top level, receiver loads and probes) and holds only its stimulus and measurements.
 
 ## Layout
 
 ![humbias_array](doc/humbias_array.png)
 
-`make gds` runs layout/humbias_array.tcl in Magic, which places the kit's own devices unit by unit and wires them with straight metal2 lanes and metal3 buses, and writes build/layout/humbias_array.gds. `make layout` then matches it with the schematic and extracts it (build/extracted/humbias_array.spice). The PMOS array (above) holds the mirror branches and the output groups in point-symmetric pairs, and the NMOS array (below) holds M1 spread through M2 and the interleaved M3 and M4 chains. Each array has a ring of dummies and a guard ring. The cell is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml`, against a budget of 40,000 um2. `make layout-png` renders the picture from the GDS.
+`make gds` runs layout/humbias_array.tcl in Magic, which places the kit's own devices unit by unit and wires them with straight metal2 lanes and metal3 buses, and writes build/layout/humbias_array.gds. `make layout` then matches it with the schematic and extracts it (build/extracted/humbias_array.spice). The PMOS array (above) holds the mirror branches and the output groups in point-symmetric pairs, and the NMOS array (below) holds M1 spread through M2 and the interleaved M3 and M4 chains. Each array has a ring of dummies and a guard ring. The cell is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml`, against a budget of 40,000 um2. `make layout-png` renders the pictures from the GDS.
+
+![humbias_startup](doc/humbias_startup.png)
+
+layout/humbias_startup.tcl draws the start-up in the same style (`make gds`). Its long NMOS chains (hold, reference, fast pull and the VBC clamp) run in rows of two 20 um segments, the sense and the switches stand in a column beside them, and the floor chain with the two VBP copies sits in the n-well above. A substrate ring and a well ring guard the two halves. The cell is about 60 by 68 um, 4,072 um2 by the area figure of `signoff run signoff/humbias_startup.toml`, against a budget of 5,000 um2.
 
 ## Results
 

@@ -158,7 +158,7 @@ The whole `.ci/run` on a clean clone of the commit that brought in KLU, with an 
 
 ## Start-up, second version
 
-The first start-up missed its own peak row at high range (206% at fs_cold) and released at a level that followed the supply: about half the final current at 1.62 V and up to 1.4 times it at 1.98 V. We measured the injection at ss, 1.62 V, 0 C, low range, 10 us ramp on the schematic before changing the budget (a schematic-only copy of the startup bench that also saves the injector's current and node S):
+The first start-up missed its own peak row at high range (206% at fs_cold) and released at a level that followed the supply: about half the final current at 1.62 V and up to 1.4 times it at 1.98 V. We measured the injection at ss, 1.62 V, 0 C, low range, 10 us ramp on the schematic before changing anything else (a schematic-only copy of the startup bench that also saves the injector's current and node S, with the VBC clamp below already in):
 
 | Phase | From, to (after the ramp's end) | What happens |
 |---|---|---|
@@ -167,13 +167,14 @@ The first start-up missed its own peak row at high range (206% at fs_cold) and r
 | Hold | 25 to 62 us | the injector sinks about 0.1 uA, the outputs sit at 51 to 57%, G1 charges from 0.11 V to 0.44 V |
 | Tail | 62 to 149 us | S falls at 60% of the final current and the core's own loop takes the outputs within 5% |
 
-Most of the time goes into the tail from a release at about half the final current, and the hold level sets that release. These changes were made, each with its runs in doc/attempts/startup_time-1.md to -3.md.
+Most of the time went into the tail from a release at about half the final current, and the hold level sets that release. What changed, with the runs in doc/attempts/startup_peak-4.md to -6.md:
 
-- VBC is held at VSS while the injector pulls (MVC, gate on S), so every cascode conducts during the pull and VBC rises to its bias from below after release. VBC became a port of humbias_array and humbias_startup. The worst peak fell from 206% to 141%, and the locked startup row at ss from 3.44% to about 1%.
-- The hold chain went from 16 to 12 segments and the floor from 20 to 17, which moves the slow cases at 1.62 V towards 150 us and the fast ones at 1.98 V towards 150%.
-- A release detector that reads the core's X node tracked the final current in principle, but a copy of M2 on X either moved the core by 3 to 12% or was too slow to stop the injector. It was dropped.
+- VBC is held at VSS while the injector pulls (MVC, gate on S), so every cascode conducts during the pull and VBC rises to its bias from below after release. VBC became a port of humbias_array and humbias_startup. On the schematic the worst peak fell from 206% to 141%, and the locked startup row at ss from 3.44% to about 1%.
+- The hold chain went from 16 to 12 segments and the floor from 20 to 17, which brought the slow cases at 1.62 V from 167 us to about 150 us on the schematic.
+- On the extracted cells a 1/0.5 clamp pulled VBC from 1.9 V to VSS in about 0.1 us when S rose, and each cascode emptied its source node into its output: a spike of 372% at tt, 1.98 V. The clamp is now two segments of 0.5/20, and the spike is about 58%.
+- A release detector on the core's X node tracked the final current in principle, but a copy of M2 on X either moved the core by 3 to 12% or was too slow to stop the injector. A clamp that lets VBC go at the end of the fast pull, and a MOS capacitor that slows S, did not help either. None of these were kept.
 
-The floor and the hold current are still set by devices at full gate drive, so the release still follows VDD, and startup_peak and startup_time are each missed by a few points at one end of the supply (signoff/pending). A hold current that tracks I_REF needs a reference that exists before the core runs, such as a small replica of the core on VBP; that is the next step.
+The floor and the hold current are still set by devices at full gate drive, so the start-up still follows VDD. On the extracted cells startup_time and the locked startup row are met everywhere, and startup_peak is missed at 1.98 V: the outputs sit near their final value at the end of the hold and jump when VBC rises after release, because the source nodes of the mirror's cascodes charge and the diode branch briefly delivers less than M2 sinks. A start-up that also pushes VBP back up above the final current, or a cascode bias that rises slowly after release, is the next step.
 
 ## make bench in one call
 
