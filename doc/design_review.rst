@@ -100,12 +100,12 @@ The plan was reviewed twice before any circuit existed, once more, with the plan
    * - R17
      - Release window up to the peak limit. A release at up to 1.5 times the final current lets the outputs stand at 150% at the release itself, because the sensed core current trails the outputs while branch 1 charges G1. At fs_cold, low range, 10 us ramp, the landed start-up released at 147.1 to 147.9% and the outputs peaked at 148.8 to 149.7%.
      - degrades, puts startup_peak at risk
-     - Not fixed. The release still follows VDD (R22). VBC is now held at VSS while the injector pulls, which removed the jump when VBC formed, but at 1.98 V the outputs still jump after release when VBC rises (doc/attempts/startup_peak-4.md to -6.md). startup_peak stays in signoff/pending with its figure.
+     - In part. The release still follows VDD (R22) and lies at 66 to 80% of the final current at 1.62 V and 108 to 136% at 1.98 V. The outputs no longer rise after it: VBC is held at VSS while the injector pulls, and the fast pull can no longer fire again while S falls (doc/attempts/startup_peak-4.md to -7.md). startup_peak is met at every corner and both ends of the supply, worst 139.9%.
      - startup_peak at every corner and crossing; release_pct in `make diag`
    * - R18
      - A start-up time budget with no design change behind it. At ss, low range, 10 us ramp, the landed start-up releases 82 us after the ramp at 54% of the final current, and the outputs take another 99 us to come within 5% (t5 of 181 us, a time constant near 45 us). Moving the release to two thirds alone still leaves t5 near 175 us. At ss, high range, t5 is 189 us, and 30 mismatch samples of another seed give 184 to 197 us with a settling error of up to 4.54% at 200 us.
      - degrades, leaves 0.46 points of the startup row under mismatch
-     - The injection was measured at ss (design notes, Start-up, second version). VBC is held at VSS while the injector pulls, and the hold current was raised by a third, so the outputs sit near their final value before release. The project's own rows startup_time (t5 at most 150 us at every corner and both ends of the supply, both ranges, ramps of 10 us and 100 us) and startup_mismatch at both ranges.
+     - The injection was measured at ss (design notes, Start-up, second version). VBC is held at VSS while the injector pulls, and the hold chain went from 16 to 10 segments, so the outputs sit nearer their final value before release. The project's own rows startup_time (t5 at most 150 us at every corner and both ends of the supply, both ranges, ramps of 10 us and 100 us) and startup_mismatch at both ranges.
      - startup_time; startup_mismatch at ss, 30 samples, both ranges
    * - R19
      - Macro area. The array is 170.5 by 230.4 um and the control 50 by 50 um. Placed along the long edge the two alone take 50,803 um2, and along the short edge 47,808 um2, which leaves 2 um on each side for a ring of two nets in 0.05 mm2. The array's inner pins are labels on metal3 buses inside the cell, not at its edge.
@@ -125,5 +125,5 @@ The plan was reviewed twice before any circuit existed, once more, with the plan
    * - R22
      - A release that follows the supply. At 1.62 V the start-up lets go at 50 to 65% of the final current, and the outputs come within 5% 160 to 199 us after a 10 us ramp. At 1.98 V it lets go at 110 to 126%, and the outputs peak at up to 208%. At one point inside the supply and temperature ranges the binding startup row reads 4.88% at 200 us with no mismatch. The floor that sets the release is a PMOS from VDD, whose current grows with the supply while I_REF does not.
      - can block the startup row inside the supply range
-     - Not fixed: the floor and the hold current still conduct at full gate drive. A detector on the core's X node that tracks I_REF was tried and dropped, because a copy of M2 on X moved the core by 3 to 12% (doc/attempts/startup_peak-6.md). The project's own start-up rows run at both ends of the supply at every corner, and startup_peak stays in signoff/pending.
+     - Not fixed: the floor and the hold current still conduct at full gate drive. A detector on the core's X node that tracks I_REF was tried and dropped, because a copy of M2 on X moved the core by 3 to 12% (doc/attempts/startup_peak-6.md). The project's own start-up rows run at both ends of the supply at every corner, and both are met (startup_peak 139.9%, startup_time 143.6 us at worst).
      - startup_peak and startup_time at vdd = 1.62 and 1.98 V at every corner; release_pct at both supplies in `make diag`

@@ -58,18 +58,19 @@ layout/humbias_startup.tcl draws the start-up in the same style (`make gds`). It
 
 ## Results
 
-The figures below come from the last whole `signoff run signoff/humbias.toml`, as `.ci/run` ran it on a clean clone, on the extracted array, with the start-up simulated from its schematic and the control from the flow's gate netlist (signoff prints such a mixed run as "on the schematic"). The verdict of that run is SIGNOFF OPEN: every row of the specification, the function rows, the model, the control logic and its flow are met, and what is open is the project's own startup_peak row alone (signoff/pending). Its faults check caught all three planted faults of that configuration.
+The figures below come from the last whole `signoff run signoff/humbias.toml` (RUNNOTE), with the array and the start-up simulated from their extracted layouts and the control from the flow's gate netlist (signoff prints such a mixed run as "on the schematic", because the nine logic cells have no layout of their own). The verdict of that run is SIGNOFF PASS: every row of the specification, the function rows, the model, the control logic and its flow, and the project's own start-up rows are met, and its faults check caught all three planted faults of that configuration. signoff/pending is empty.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Low-range output current | 12 to 28 nA | 18.89 to 21.61 nA | ss, ff |
 | Output sigma/mean, low range, 30 samples | at most 4% (stretch 2%) | 1.35% | tt, output 3 |
 | Spread among the four outputs, high range, 30 samples | at most 1.5% | 0.56% | tt, sample 2 |
-| Line sensitivity, 1.62 to 1.98 V | at most 2 %/V | 0.42 %/V | ss, low range |
-| Output swing, 0.3 V to VDD - 0.4 V | at most 2% | 0.036% | ss |
-| Start-up, 200 us after the ramp | at most 5% | 3.44% | ss, high range, 10 us ramp |
-| Start-up peak (project's row) | at most 150% | 206.2%, missed | fs_cold, high range, 10 us ramp |
-| Start-up under mismatch, 30 samples (project's row) | at most 5% | 3.13% | ss, low range, sample 3 |
+| Line sensitivity, 1.62 to 1.98 V | at most 2 %/V | 0.31 %/V | ss, low range |
+| Output swing, 0.3 V to VDD - 0.4 V | at most 2% | 0.0011% | ss |
+| Start-up, 200 us after the ramp | at most 5% | 0.81% | ss, low range, 10 us ramp |
+| Start-up peak (project's row), both ends of the supply | at most 150% | 139.9% | fs_cold, 1.98 V, high range, 10 us ramp |
+| Start-up time to 5% (project's row), both ends of the supply | at most 150 us | 143.6 us | sf_hot, 1.62 V, low range, 10 us ramp |
+| Start-up under mismatch, 30 samples, both ranges (project's row) | at most 5% | 0.86% | ss, low range, sample 27 |
 | Supply current, high range | at most 2.5 uA | 1.85 uA | tt |
 | Function through power-up, disable and re-enable | at most 10% at tt, 40% at every corner | 0.23% at tt, 8.05% | tt, ff |
 | Drift over 0 to 70 C, low range (stretch) | at most 15% | 12.2% | tt |
@@ -78,7 +79,11 @@ The figures below come from the last whole `signoff run signoff/humbias.toml`, a
 | Control logic: worst slack at the flow's slow and fast corners | at least 0 ns | 4.37 ns, 4.44 ns | OpenROAD flow, sky130hd |
 | Control logic: routing and antenna violations | 0 | 0 | OpenROAD flow |
 
-The array alone (`signoff run signoff/humbias_array.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, LVS (364 devices and 12 ports), extraction (6.25 pF of wiring) and its own row, 18.89 to 21.61 nA per output at tt, ss and ff with the core started from its gate lines, and it signs off with SIGNOFF PASS. Operating diagnostics on the schematic are in doc/diagnostics.md (`make diag`), and the runs at the seven other crossings of supply and temperature are in doc/crossings.md (`make crossings`). The start-up peak is missed at high range, where VBC forms after VBP has been pulled. Its attempts are in doc/attempts/. The model's mismatch against the 30-sample transistor runs is in doc/spread.md (`make spread`).
+The array alone (`signoff run signoff/humbias_array.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, LVS (364 devices and 13 ports), extraction and its own row, 18.89 to 21.61 nA per output at tt, ss and ff with the core started from its gate lines, and it signs off with SIGNOFF PASS, its layout fault caught. The start-up alone (`signoff run signoff/humbias_startup.toml`) passes DRC, LVS (74 devices and 7 ports) and extraction, and draws at most 25 nA with its core pins at their final values, against a budget of 50 nA; it signs off with SIGNOFF PASS. Operating diagnostics on the schematic, with the start-up's release and its own supply current at both ends of the supply, are in doc/diagnostics.md (`make diag`), and the runs at the seven other crossings of supply and temperature are in doc/crossings.md (`make crossings`). The start-up's attempts are in doc/attempts/. The model's mismatch against the 30-sample transistor runs is in doc/spread.md (`make spread`).
+
+![Start-up](doc/plot_startup.png)
+
+The start-up pulls VBP through the dead zone of the mirror with VBC held at VSS, holds the mirror near its final current while G1 charges, and lets go once the G1 sense beats its floor. Its floor and hold current still follow the supply, so it lets go at 66 to 80% of the final current at 1.62 V and at 108 to 136% at 1.98 V (doc/diagnostics.md); the design notes record what was tried to make the release track I_REF.
 
 ## Use
 

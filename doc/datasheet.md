@@ -16,7 +16,8 @@ Every matched device of the core, the mirror and the output bank is an integer c
        │ humbias_core M1..M4, cascodes M1C, M2C      │                 │
        └────┬───────┬──────────────────────────────────┼───────────────┘
          G1 │   VBP │ ▲ PD, PD_B                       │
-       humbias_startup (senses G1, pulls VBP)          │
+       humbias_startup (drawn: senses G1, pulls VBP,   │
+                        holds VBC low while it pulls)  │
  EN, RANGE ──► humbias_ctrl (sky130_fd_sc_hd) ── PD, PD_B, HI, HI_B
 ```
 
@@ -25,7 +26,7 @@ Every matched device of the core, the mirror and the output bank is an integer c
 | humbias_core | M1 (5 units in parallel), M2 (70 in parallel, K = 14), M3 (5 in series), M4 (9 in series, triode), lvt cascodes M1C and M2C on D3 |
 | humbias_mirror | cascoded PMOS mirror with 12 units in the diode branch, 12 in branch 1 and 24 in branch 3, and the VBC bias |
 | humbias_outbank | per output one unit on VBC and nine on VBC_B, each under its own cascode |
-| humbias_startup | G1 sense against a G1-gated floor, injector on VBP with a hold current, fast pull while VBP is far from its final value |
+| humbias_startup | G1 sense against a G1-gated floor, injector on VBP with a hold current, fast pull while VBP is far from its final value, and a clamp that holds VBC at VSS while the injector pulls; drawn in Magic (layout/humbias_startup.tcl) |
 | humbias_ctrl | PD = not EN, HI = EN and RANGE, with complements: synthesisable SystemVerilog (rtl/humbias_ctrl.sv) placed and routed by the kit's OpenROAD flow on sky130_fd_sc_hd cells, nine cells with the pin buffers |
 
 The reference current I_REF is 240 nA, carried by 12 mirror units, so one output unit carries 20 nA. At high range the nine group-B units of each output join its group-A unit.
@@ -55,7 +56,7 @@ EN and RANGE are static and must sit at a rail. Every output is characterised in
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` as `.ci/run` ran it on a clean clone (SIGNOFF OPEN, with only the start-up peak open), on the extracted array at the five corners below. In every run the start-up is simulated from its schematic and the control from the gate netlist that the OpenROAD flow wrote, which signoff prints as "on the schematic". Every figure in this section is from transistors: the extracted array with the start-up and control netlists. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
+Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (RUNNOTE, SIGNOFF PASS), on the extracted array and the extracted start-up at the five corners below, with the control simulated from the gate netlist that the OpenROAD flow wrote (signoff prints this as "on the schematic", because the logic cells have no layout of their own). Every figure in this section is from transistors. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|
@@ -71,14 +72,14 @@ Unless a row says otherwise, the figures come from the last whole sign-off run, 
 | Output current, high range | RANGE = 1, each output, on phase of the function bench | 188.8 (ss) | 200.4 | 216.0 (ff) | nA | function |
 | Output current, powered down | EN = 0, either range | 0.035 | 0.037 to 0.039 | 0.048 | nA | function |
 | Output error through power-up, disable and re-enable | against 20 nA or 200 nA | 0.19 | 0.23 | 8.05 (ff) | % | function |
-| Line sensitivity | 1.62 to 1.98 V, both ranges | 0.19 | 0.24 to 0.32 | 0.42 (ss, low range) | %/V | line |
-| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.036 | % | swing |
+| Line sensitivity | 1.62 to 1.98 V, both ranges | 0.17 (ff, high range) | 0.19 to 0.26 | 0.31 (ss, low range) | %/V | line |
+| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.0011 | % | swing |
 | Drift over temperature | 0 to 70 C, low range, tt only | | 12.2 | | % | drift |
 | Supply current, high range | tt only, all four outputs into their diodes | | 1.85 | | uA | supply |
 | Supply current, low range | tt only, all four outputs into their diodes | | 1.13 | | uA | plot_startup (see below) |
-| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0005 | 0.23 (low range, 10 us) | 3.44 (ss, high range, 10 us) | % | startup |
-| Time to within 5% after a 10 us ramp | both ranges | 53 (ff, low range) | 89 to 102 | 189 (ss, high range) | us | startup |
-| Peak output over its final value | ramps of 10 us and 1 ms, both ranges | 100 | 140 (high range, 10 us) | 206.2 (fs_cold, high range, 10 us) | % | startup |
+| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0006 | 0.03 (low range, 10 us) | 0.81 (ss, low range, 10 us) | % | startup |
+| Time to within 5% after the ramp | ramps of 10 us and 100 us, both ranges, VDD 1.62 and 1.98 V | 24 (sf_hot, 1.98 V, high range, 100 us) | 51 to 54 at 1.8 V, 10 us; 51 to 130 at 1.62 and 1.98 V | 143.6 (sf_hot, 1.62 V, low range, 10 us) | us | startup |
+| Peak output over its final value | ramps of 10 us and 100 us, both ranges, VDD 1.62 and 1.98 V | 100 | 100 to 101 at 1.8 V, 10 us; up to 128 at 1.98 V | 139.9 (fs_cold, 1.98 V, high range, 10 us) | % | startup |
 | Model against transistors | low range, 1.8 V, each output | 0.21 (tt) | 0.21 | 0.85 (ss) | % | model |
 | Control logic: bench failures, unknown outputs after reset | Icarus, every input combination and the analog benches' sequences | | 0, 0 | | | logic |
 | Control logic: worst slack, slow and fast Liberty corners | 10 ns virtual clock, 2 ns input and output delays, 5% derate | | 4.37, 4.44 | | ns | flow |
@@ -86,7 +87,7 @@ Unless a row says otherwise, the figures come from the last whole sign-off run, 
 
 The low-range supply current is not a row of the supply bench, whose RANGE pin is tied high. It was read from the plot-only start-up deck over the last 100 us of an 800 us run at tt (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`, extracted array). The same run read 1.85 uA at high range, equal to the supply bench. The supply current in power-down was not measured on the top level. The design notes (Supply current in power-down through the VBC stack) record 8.6 nA at tt from a block run of the array and the start-up.
 
-The time to 5% and the peak were printed by the startup bench of the same sign-off run (t5_us and peak_pct in its run logs). With the 1 ms ramp every output is within 5% before the ramp ends at tt, ff, sf_hot and fs_cold, and 21 us (low range) and 28 us (high range) after it at ss. The model row is the model bench of the same run, whose five corners read 0.21% (tt), 0.85% (ss), 0.62% (ff), 0.56% (sf_hot) and 0.77% (fs_cold). The control rows are the Icarus benches and the OpenROAD flow of the same run; the flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, not the five corners of the table above.
+The time to 5% and the peak are the project's rows startup_time and startup_peak of the same sign-off run, which run the startup bench at both ends of the supply at every corner; the typical figures at 1.8 V are from the same bench's runs for the locked startup row (t5_us and peak_pct in their run logs). With the 1 ms ramp every output is within 5% before the ramp ends, at every corner. The peak is read from 10 ns after the ramp starts (design notes, Start-up peak read at the solver's first step). The model row is the model bench of the same run, whose five corners read 0.21% (tt), 0.85% (ss), 0.62% (ff), 0.56% (sf_hot) and 0.77% (fs_cold). The control rows are the Icarus benches and the OpenROAD flow of the same run; the flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, not the five corners of the table above.
 
 ## Mismatch
 
@@ -96,7 +97,7 @@ Every sample draws Vth mismatch in every device with a fixed seed, on the extrac
 |---|---|---|---|---|
 | sigma/mean of IOUT0, IOUT1, IOUT2, IOUT3 across samples, low range | 30 | 1.34%, 1.33%, 1.12%, 1.35% | 4% (stretch 2%) | `signoff run signoff/humbias.toml` (lo) |
 | sigma/mean among the four outputs within a sample, high range | 30 | 0.079% to 0.56% (sample 2) | 1.5% in every sample | `signoff run signoff/humbias.toml` (hi) |
-| Settling error 200 us after a 10 us ramp, ss, low range | 30 | 2.52% to 3.13% (sample 3) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
+| Settling error 200 us after a 10 us ramp, ss, both ranges | 30 | 0.44% to 0.86% (low range, sample 27) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
 | sigma/mean of each output, low range, model | 2000 | 1.38% to 1.41% | | `make spread` (doc/spread.md) |
 | mean spread among the four outputs, high range, model against transistors | 2000, 30 | 0.238% against 0.234% | | `make spread` (doc/spread.md) |
 
@@ -104,7 +105,7 @@ The 95% interval of a sigma estimated from 30 samples runs from about 0.80 to 1.
 
 ## Plots
 
-`make plots` runs the benches behind these plots through `signoff sim` and redraws them (benches/plots.py). Each run has its own folder under build/plots/. The plots were run before the bench harness took the KLU solver, which moved the settled output currents by less than 0.01% and the start-up figures by up to 2% of themselves (design notes, CI over 30 minutes on a slower host, and the KLU solver).
+`make plots` runs the benches behind these plots through `signoff sim` and redraws them (benches/plots.py). Each run has its own folder under build/plots/. The supply, temperature and mismatch plots were run before the bench harness took the KLU solver, which moved the settled output currents by less than 0.01% (design notes, CI over 30 minutes on a slower host, and the KLU solver), and before the second start-up, which does not change the settled currents (lo at tt reads 20.05 nA in both). The start-up plot was redrawn with the second start-up and KLU.
 
 ![Output current against supply](plot_supply.png)
 
@@ -116,7 +117,7 @@ Output current against temperature at tt, low range, extracted array (`signoff s
 
 ![Start-up](plot_startup.png)
 
-Start-up from a 10 us supply ramp at tt, both ranges, extracted array (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`). The deck benches/plot_startup.sp writes its waveforms into its own run folder.
+Start-up from a 10 us supply ramp at tt, both ranges, extracted array and start-up (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`, redrawn with the second start-up by `python3 benches/plots.py --out doc startup`). The outputs rise to their final value without overshoot. In the first microsecond, while the supply ramp starts, they swing by about 20 nA either way, and the steps between 15 and 60 us are the fast pull and the hold of the injection. The deck benches/plot_startup.sp writes its waveforms into its own run folder.
 
 ![Mismatch histogram](plot_mismatch.png)
 
@@ -126,7 +127,16 @@ IOUT0 at low range over 30 fixed-seed samples at tt, extracted array (`signoff s
 
 ![humbias_array](humbias_array.png)
 
-The drawn cell is humbias_array, which holds the core, the mirror and the output bank. It is about 170 by 231 um, 39,359 um2 by the area figure of `signoff run signoff/humbias_array.toml` (`make layout` draws it). It passes DRC in the kit's KLayout deck and in Magic's rules, and LVS with 364 devices and 12 ports. The start-up and the control are not drawn yet, so their area is not included.
+Two cells are drawn in Magic (`make layout` draws, matches and extracts them). Each passes DRC in the kit's KLayout deck and in Magic's rules, and LVS against its schematic, in its own `signoff run`.
+
+| Cell | Contents | Size | Area | LVS |
+|---|---|---|---|---|
+| humbias_array | core, mirror and output bank | about 170 by 231 um | 39,359 um2 | 364 devices, 13 ports |
+| humbias_startup | release comparator, injector with its hold, fast pull, VBC clamp | about 60 by 66 um | 3,965 um2 | 74 devices, 7 ports |
+
+![humbias_startup](humbias_startup.png)
+
+The control is placed and routed by the OpenROAD flow in a 50 by 50 um die. The three are not yet assembled into one macro.
 
 ## Model
 
@@ -162,9 +172,9 @@ The model's line term is fitted from one output unit with its bias held, so it l
 
 ## Not covered
 
-- The start-up peak misses the project's own limit of 150% at high range with the 10 us ramp: 206.2% at fs_cold and 151% at ff in the last sign-off run, and 228% at the ff, 1.98 V, 0 C crossing (doc/crossings.md). The injector's hold level is a fixed current, which ss and fs_cold pull in opposite directions. Three attempts are recorded in doc/attempts/. Settling within 200 us holds at every corner. This is the only open row of the sign-off run (signoff/pending).
+- The start-up's floor and hold current follow the supply, so its release moves from 66 to 80% of the final current at 1.62 V to 108 to 136% at 1.98 V (doc/diagnostics.md). The peak and the time to 5% are met at both ends, by 10 points and 6 us at the worst corners.
 - The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks. The low-range supply current comes from a plot deck, not from a sign-off row.
 - The supply current in power-down was not measured on the top level, only on the array and start-up (8.6 nA at tt, design notes).
-- The start-up and the control are simulated from their schematic and gate netlist, not from a layout, and they are not drawn: the area above is the array's alone.
+- The control is simulated from its gate netlist, not from its layout, and the IP is not yet assembled as one macro: the areas above are the drawn cells'.
 - The model leaves out the core's line sensitivity and the start-up peak (see Model).
 - Noise was not simulated.

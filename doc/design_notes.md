@@ -67,25 +67,27 @@ The array is drawn by layout/humbias_array.tcl in one Magic run of about 14 s. T
 
 ## Layout of humbias_startup
 
-The start-up is drawn by layout/humbias_startup.tcl in one Magic run of 2.5 s. Its 75 devices sit in a substrate-tap ring and an n-well-tie ring.
+The start-up is drawn by layout/humbias_startup.tcl in one Magic run of 2.5 s. Its 74 devices sit in a substrate-tap ring and an n-well-tie ring.
 
-- The three NMOS chains (MLIM, MNB and MSTR, 46 segments of 0.5/20) run in 23 rows of two segments, left to right and back. Consecutive segments share no diffusion and are joined by a metal1 strip, and a row turns on a metal1 riser outside its end. The gate strips of a row are joined along the top, and a metal1 spine over the first column joins the rows of a chain. A substrate tap strip after row 11 keeps every diffusion within 15 um of a tie.
-- MSENSE stands at the foot of a column right of the chains, with MHOLD, MVC and MSWF beside it and MINJ, MSWL, MSWB and MNI above.
+- The four NMOS chains (MLIM, MNB, MSTR and the VBC clamp MVC, 46 segments of 0.5/20) run in 23 rows of two segments, left to right and back. Consecutive segments share no diffusion and are joined by a metal1 strip, and a row turns on a metal1 riser outside its end. The gate strips of a row are joined along the top, and a metal1 spine over the first column joins the rows of a chain. A substrate tap strip after row 11 keeps every diffusion within 15 um of a tie.
+- MSENSE stands at the foot of a column right of the chains, with MHOLD and MSWF beside it and MINJ, MSWL, MSWB and MNI above.
 - In the n-well the floor chain (MPU, 17 segments of 0.42/15) runs in nine rows in the same way, and MPW and MPB stand beside it with MPUE and MPI on top of MPW.
 
 Small devices rise into a zone of metal2 lanes above their row, one lane for each net. A tall device (MSENSE, MPW, MPB) takes its vias where its strips cross those lanes, and its gate is tapped on its lower gate strip. VSS and VDD lanes run to the nearer side of their ring, and every other net with lanes at more than one height gets a metal3 bus. Each bus goes on the nearest free track where no lane of its net, stretched to the bus, comes within metal2 spacing of a lane of another net, and the script stops on any lane that still does.
 
 The cell is 59.7 by 66.3 um, 3,965 um2 by the area figure of `signoff run signoff/humbias_startup.toml`, against a budget of 5,000 um2. The NMOS chains set its height, and about 300 um2 above the column stays empty.
 
-DRC in the kit's KLayout deck and in Magic's rules, LVS (75 devices and 7 ports) and extraction (534 fF of wiring) passed at the first run, and so did the row. The bench drives G1, VBP and VBC through the pins, VBC through 100 kOhm, holds the core off for 300 us and then at its final point (`signoff sim signoff/humbias_startup.toml startup_cell` on the extracted cell):
+DRC in the kit's KLayout deck and in Magic's rules, LVS and extraction passed at the first run of the first circuit drawn, and so did the row. The clamp was first a 1/0.5 device in the column; as two segments of 0.5/20 there it widened the cell to 5,234 um2, over the budget, so it joined the chains. Single-segment chains and chains whose two ends fall on one row stop the script, because their end lanes collide, so every chain has an even count. On the final circuit `signoff run signoff/humbias_startup.toml` gives LVS with 74 devices and 7 ports, 534 fF of wiring and SIGNOFF PASS. The bench drives G1, VBP and VBC through the pins, VBC through 100 kOhm, holds the core off for 300 us and then at its final point (that run, extracted cell):
 
 | Corner | Pull on VBP, core off | VBC, core off | Supply current, final point | Leakage into VBP, final point |
 |---|---|---|---|---|
-| tt | 1.91 uA | 10.7 mV | 11.5 nA | 0.74 pA |
-| ss | 1.38 uA | 7.5 mV | 3.8 nA | 0.55 pA |
-| ff | 2.34 uA | 14.6 mV | 25.4 nA | 1.05 pA |
+| tt | 1.96 uA | 0.40 V | 11.5 nA | 0.65 pA |
+| ss | 1.42 uA | 0.26 V | 3.8 nA | 0.49 pA |
+| ff | 2.40 uA | 0.54 V | 25.4 nA | 0.97 pA |
 
-MSENSE's gate net and its width are each a field of its line in the script's device table, so a circuit fault on the sense is planted in the layout by changing that one line. Both planted variants (gate on VBP, and W = 1.134 um) drew, passed DRC and matched their own patched schematics in LVS. Against the unpatched schematic LVS failed as it should, with "port G1 lacks 1 nfet_01v8 gate" and with "XMSENSE is nfet_01v8 W=11.34 L=4.41 in the schematic and W=1.13 L=4.41 in the layout" (`signoff run --only drc,lvs` in scratch copies). At 1.134 um MSENSE is short enough to rise into the lane zone like the switches beside it. Note that the planted width fault's schematic patch applies to the final schematic only with fuzz 2, because its context lines still quote the comment of the 20-segment floor.
+The two-segment clamp sinks about 2 uA, so against 100 kOhm VBC sits a few hundred mV above VSS; in the circuit the VBC stack sources far less, and VBC stays within about 0.2 V of VSS while the injector pulls.
+
+MSENSE's gate net and its width are each a field of its line in the script's device table, so a circuit fault on the sense is planted in the layout by changing that one line. Both planted variants (gate on VBP, and W = 1.134 um) drew, passed DRC and matched their own patched schematics in LVS. Against the unpatched schematic LVS failed as it should, with "port G1 lacks 1 nfet_01v8 gate" and with "XMSENSE is nfet_01v8 W=11.34 L=4.41 in the schematic and W=1.13 L=4.41 in the layout" (`signoff run --only drc,lvs` in scratch copies). At 1.134 um MSENSE is short enough to rise into the lane zone like the switches beside it. Both patches were rewritten for the final schematic and layout script and apply without fuzz.
 
 The array's LVS matched 364 devices and 13 ports once VBC became a port of its schematic (`signoff run signoff/humbias_array.toml --only lvs`).
 
@@ -167,14 +169,19 @@ The first start-up missed its own peak row at high range (206% at fs_cold) and r
 | Hold | 25 to 62 us | the injector sinks about 0.1 uA, the outputs sit at 51 to 57%, G1 charges from 0.11 V to 0.44 V |
 | Tail | 62 to 149 us | S falls at 60% of the final current and the core's own loop takes the outputs within 5% |
 
-Most of the time went into the tail from a release at about half the final current, and the hold level sets that release. What changed, with the runs in doc/attempts/startup_peak-4.md to -6.md:
+Most of the time went into the tail from a release at about half the final current, and the hold level sets that release. What changed, with the runs in doc/attempts/startup_peak-4.md to -7.md:
 
 - VBC is held at VSS while the injector pulls (MVC, gate on S), so every cascode conducts during the pull and VBC rises to its bias from below after release. VBC became a port of humbias_array and humbias_startup. On the schematic the worst peak fell from 206% to 141%, and the locked startup row at ss from 3.44% to about 1%.
-- The hold chain went from 16 to 12 segments and the floor from 20 to 17, which brought the slow cases at 1.62 V from 167 us to about 150 us on the schematic.
 - On the extracted cells a 1/0.5 clamp pulled VBC from 1.9 V to VSS in about 0.1 us when S rose, and each cascode emptied its source node into its output: a spike of 372% at tt, 1.98 V. The clamp is now two segments of 0.5/20, and the spike is about 58%.
-- A release detector on the core's X node tracked the final current in principle, but a copy of M2 on X either moved the core by 3 to 12% or was too slow to stop the injector. A clamp that lets VBC go at the end of the fast pull, and a MOS capacitor that slows S, did not help either. None of these were kept.
+- The outputs then jumped by up to 130 points just after release at 1.98 V. Net probes placed the cause in the fast pull: MSWB cut the VBP copy MPB off BP at release, so the pull's control B rose while S was still partly on, and the pull fired once more through MINJ. MSWB now cuts the reference chain instead, so BP stays high after release. The worst peak on the extracted cells fell from 240% to 139%.
+- With the jump gone, the hold chain went from 16 to 10 segments, which brings the slow cases at 1.62 V from 167 us to about 144 us, and the floor from 20 to 17 segments.
+- A release detector on the core's X node tracked the final current in principle, but a copy of M2 on X either moved the core by 3 to 12% or was too slow to stop the injector. A clamp that lets VBC go at the end of the fast pull, a weaker clamp, and a MOS capacitor that slows S did not help either. None of these were kept.
 
-The floor and the hold current are still set by devices at full gate drive, so the start-up still follows VDD. On the extracted cells startup_time and the locked startup row are met everywhere, and startup_peak is missed at 1.98 V: the outputs sit near their final value at the end of the hold and jump when VBC rises after release, because the source nodes of the mirror's cascodes charge and the diode branch briefly delivers less than M2 sinks. A start-up that also pushes VBP back up above the final current, or a cascode bias that rises slowly after release, is the next step.
+The floor and the hold current are still set by devices at full gate drive, so the release still follows VDD: it comes at 66 to 80% of the final current at 1.62 V and at 108 to 136% at 1.98 V (doc/diagnostics.md), partly outside the window of two thirds to 1.25 times that the plan set. The peak and the time to 5% are met at both ends all the same, because the outputs no longer jump after release. A hold current that tracks I_REF needs a reference that exists before the core runs, such as a small replica of the core on VBP.
+
+## Start-up peak read at the solver's first step
+
+With the 10-segment hold the startup bench read 163.9% at ff, 1.98 V, low range, 10 us ramp. The maximum sat at 9.8 ps, the first step of the transient, when the supply had reached 2 uV. With the 12-segment hold, which conducts nothing that early, the same case read 106%, so the figure moved with the time grid and not with the circuit. The bench reads the peak from 10 ns on.
 
 ## make bench in one call
 

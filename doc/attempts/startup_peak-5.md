@@ -9,7 +9,7 @@ The clamp became two segments of 0.5/20 (about 2 uA), so VBC falls over about a 
 | 1.62 V | 138.4 (fs_cold, high range, 10 us ramp) | 112.8 (fs_cold, low range) |
 | 1.98 V | 240.5 (fs_cold, high range, 100 us ramp) | 118.3 (ss, low range) |
 
-startup_time and the locked startup row (worst 0.33%) are met everywhere; startup_peak is missed at 1.98 V at every corner but ss. Net probes of the top level at fs_cold, 1.98 V, high range (with the 16-segment hold of the table below) show the outputs at about 100% for the last 20 us of the hold, then a jump to 231% within 4 us of the release: VBC rises by 0.5 V, the source nodes of the mirror's cascodes charge, the diode branch briefly delivers less than M2 sinks, and VBP dips by 60 mV.
+startup_time and the locked startup row (worst 0.33%) are met everywhere; startup_peak is missed at 1.98 V at every corner but ss. Net probes of the top level at fs_cold, 1.98 V, high range (with the 16-segment hold of the table below) show the outputs at about 100% for the last 20 us of the hold, then a jump to 231% within 4 us of the release, with VBP 60 mV lower. We took it then for the cascodes' source nodes charging as VBC rose; attempt 7 found the real cause.
 
 Two changes around it did not help, each run with the same probes on the extracted cells (output current of every output, 10 us ramp, five corners, both supplies):
 

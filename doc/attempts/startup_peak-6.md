@@ -12,4 +12,4 @@ Attempts 4 and 5 trade the two supply ends against each other because the floor 
 | that clamp with the detector stopping the hold while X is above its threshold, 8-segment hold | 230 (fs_cold, 1.98 V) | 103 | the core's own loop overshoots while G1 catches up, with no injection at all |
 | the same, the detector also stopping the fast pull | 187.6 (fs_cold, 1.98 V) | 169.1 (sf_hot, 1.62 V) | |
 
-A detector small enough not to move the core is too slow to stop a microampere injector, and once VBP has been pulled, the self-biased loop itself overshoots while G1 (about 30 pF) catches up. Holding the peak at 1.98 V needs a start-up that also pushes VBP back up above the final current, or a cascode bias that rises slowly after release. Neither was built; the start-up stays as in attempt 5, and startup_peak stays in signoff/pending with its figure.
+A detector small enough not to move the core is too slow to stop a microampere injector, and once VBP has been pulled, the self-biased loop itself overshoots while G1 (about 30 pF) catches up. None of these variants was kept.
