@@ -9,7 +9,7 @@ rpd_b VDD PD_B 10k
 rhi HI 0 10k
 rhi_b VDD HI_B 10k
 
-xdut VDD 0 G1 VBP PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3 humbias_array
+xdut VDD 0 G1 VBP VBC PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3 humbias_array
 
 * START
 * No start-up cell here: the operating point is taken with both gate lines a little beyond their final

@@ -186,3 +186,7 @@ With the 10-segment hold the startup bench read 163.9% at ff, 1.98 V, low range,
 ## make bench in one call
 
 `make bench` called `signoff sim` once per bench, so each bench waited for the one before it and most cores sat idle. It now hands every bench of BENCHES to one call, which runs them side by side. On a fresh clone of the commit that made this change, with scipy and pytest not yet installed, `make bench CORNER=tt JOBS=3` took 3 min 36 s of wall time and 531 CPU seconds on 3 cores. That time covers the package install (10 s), the netlists, Magic (15 s), the extraction of the array (8 s) and the one `signoff sim` call (182 s), which made the 13 runs of the tt corner on the extracted array.
+
+## Array bench without the VBC port
+
+Once VBC became a port of humbias_array, the array's own bench still placed the cell with twelve pins, and every run of `signoff run signoff/humbias_array.toml` ended on "Too few parameters for subcircuit type humbias_array". The bench now names VBC as well, and the configuration signs off again with 18.89 to 21.61 nA per output.
