@@ -1,4 +1,5 @@
 import argparse
+import os
 import pathlib
 import re
 import subprocess
@@ -27,7 +28,7 @@ NUMBER = re.compile(r"-?\d+(\.\d*)?(e[-+]?\d+)?")
 
 
 def simulate(benches, corner, out, schematic=False, at=None):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "--out", out]
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "--out", out, "-j", str(os.cpu_count())]
     if schematic:
         command.append("--schematic")
     if at:

@@ -56,7 +56,7 @@ EN and RANGE are static and must sit at a rail. Every output is characterised in
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (RUNNOTE, SIGNOFF PASS), on the extracted array and the extracted start-up at the five corners below, with the control simulated from the gate netlist that the OpenROAD flow wrote (signoff prints this as "on the schematic", because the logic cells have no layout of their own). Every figure in this section is from transistors. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
+Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (as `.ci/run` ran it on a clean clone of commit d73778a with an empty HOME; a run on the work tree of the same circuit gave the same table, SIGNOFF PASS), on the extracted array and the extracted start-up at the five corners below, with the control simulated from the gate netlist that the OpenROAD flow wrote (signoff prints this as "on the schematic", because the logic cells have no layout of their own). Every figure in this section is from transistors. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|

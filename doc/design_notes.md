@@ -190,3 +190,7 @@ With the 10-segment hold the startup bench read 163.9% at ff, 1.98 V, low range,
 ## Array bench without the VBC port
 
 Once VBC became a port of humbias_array, the array's own bench still placed the cell with twelve pins, and every run of `signoff run signoff/humbias_array.toml` ended on "Too few parameters for subcircuit type humbias_array". The bench now names VBC as well, and the configuration signs off again with 18.89 to 21.61 nA per output.
+
+## CI with both cells drawn
+
+`.ci/run` on a clean clone of commit d73778a, with an empty HOME, took 17 min 19 s of wall time and 113 CPU minutes on 8 cores, with nothing else running. It ended SIGNOFF PASS for humbias (every row met on the extracted array and start-up, three planted faults caught), humbias_array (its layout fault caught) and humbias_startup. That clone had no shared folder beside it, so signoff reported the lock check as not applicable there; on the work tree the same `signoff run signoff/humbias.toml` passed the lock check, in 15 min 0 s.
