@@ -58,7 +58,7 @@ layout/humbias_startup.tcl draws the start-up in the same style (`make gds`). It
 
 ## Results
 
-The figures below come from the last whole `signoff run signoff/humbias.toml` (as `.ci/run` ran it on a clean clone of commit d73778a with an empty HOME; a run on the work tree of the same circuit gave the same table), with the array and the start-up simulated from their extracted layouts and the control from the flow's gate netlist (signoff prints such a mixed run as "on the schematic", because the nine logic cells have no layout of their own). The verdict of that run is SIGNOFF PASS: every row of the specification, the function rows, the model, the control logic and its flow, and the project's own start-up rows are met, and its faults check caught all three planted faults of that configuration. signoff/pending is empty.
+The figures below come from the last whole `signoff run signoff/humbias.toml` (as `.ci/run` ran it on a clean clone of commit d73778a with an empty HOME; a run on the work tree of the same circuit gave the same table), with the array and the start-up simulated from their extracted layouts and the control from the flow's gate netlist (signoff prints such a mixed run as "on the schematic", because the nine logic cells have no layout of their own). The verdict of that run is SIGNOFF PASS: every row of the specification, the function rows, the model, the control logic and its flow, and the project's own start-up rows are met, and its faults check caught all three planted faults of that configuration. signoff/pending lists what is still open outside the locked corners: at two crossings of `make crossings` the project's own start-up rows miss (155.2% at ff, 0 C, 1.98 V and 164.2 us at ss, 70 C, 1.62 V).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

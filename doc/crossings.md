@@ -6,91 +6,98 @@ The lo, line, startup and function benches were run once at each crossing of the
 
 ## ss_hot_high
 
-`signoff sim benches/records.toml lo line startup function --corner ss_hot_high --samples 0 --out build/records/ss_hot_high`
+`signoff sim benches/records.toml lo line startup function --corner ss_hot_high --samples 0 --out build/records/ss_hot_high -j 8`
 
 | Row | Verdict | Worst and where |
 |---|---|---|
 | lo_current | met on the schematic | 21.2197 nA (at least 12, at most 28) at ss_hot_high; 2 values from 21.22 to 21.22 |
-| line_sensitivity | met on the schematic | 0.415112 %/V (at most 2) at ss_hot_high range_hi=0; 8 values from 0.34191 to 0.41511 |
-| startup | met on the schematic | 0.1211619 % (at most 5) at ss_hot_high range_hi=0 tramp=10u; 10 values from 0.00070731 to 0.12116 |
-| function_tt | met on the schematic | 6.0978 % (at most 10) at ss_hot_high range_hi=0; 2 values from 6.036 to 6.0978 |
-| function | met on the schematic | 6.0978 % (at most 40) at ss_hot_high range_hi=0; 2 values from 6.036 to 6.0978 |
-| startup_peak | met on the schematic | 125.9708 % (at most 150) at ss_hot_high range_hi=1 tramp=10u; 15 values from 100 to 125.97 |
+| line_sensitivity | met on the schematic | 0.300851 %/V (at most 2) at ss_hot_high range_hi=0; 8 values from 0.20151 to 0.30085 |
+| startup | met on the schematic | 0.03675854 % (at most 5) at ss_hot_high range_hi=0 tramp=10u; 10 values from 0.00070731 to 0.036759 |
+| function_tt | met on the schematic | 6.0983 % (at most 10) at ss_hot_high range_hi=0; 2 values from 6.0359 to 6.0983 |
+| function | met on the schematic | 6.0983 % (at most 40) at ss_hot_high range_hi=0; 2 values from 6.0359 to 6.0983 |
+| startup_peak | met on the schematic | 100.9553 % (at most 150) at ss_hot_high range_hi=1 tramp=10u vdd=1.98; 21 values from 100 to 100.96 |
+| startup_time | missed on the schematic | 164.1924 us (at most 150) at ss_hot_high range_hi=0 tramp=10u vdd=1.62; 32 values from 35.516 to 164.19, 8 outside |
 
 ## ff_cold_low
 
-`signoff sim benches/records.toml lo line startup function --corner ff_cold_low --samples 0 --out build/records/ff_cold_low`
+`signoff sim benches/records.toml lo line startup function --corner ff_cold_low --samples 0 --out build/records/ff_cold_low -j 8`
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current | met on the schematic | 19.2633 nA (at least 12, at most 28) at ff_cold_low |
-| line_sensitivity | met on the schematic | 0.284604 %/V (at most 2) at ff_cold_low range_hi=0; 8 values from 0.21296 to 0.2846 |
-| startup | met on the schematic | 0.8091 % (at most 5) at ff_cold_low range_hi=0 tramp=10u; 13 values from 0.0016097 to 0.8091 |
-| function_tt | met on the schematic | 3.7096 % (at most 10) at ff_cold_low range_hi=1; 2 values from 3.688 to 3.7096 |
-| function | met on the schematic | 3.7096 % (at most 40) at ff_cold_low range_hi=1; 2 values from 3.688 to 3.7096 |
-| startup_peak | met on the schematic | 134.8283 % (at most 150) at ff_cold_low range_hi=1 tramp=10u; 8 values from 100 to 134.83 |
+| lo_current | met on the schematic | 19.2633 nA (at least 12, at most 28) at ff_cold_low; 2 values from 19.263 to 19.263 |
+| line_sensitivity | met on the schematic | 0.255343 %/V (at most 2) at ff_cold_low range_hi=0; 5 values from 0.19766 to 0.25534 |
+| startup | met on the schematic | 0.158643 % (at most 5) at ff_cold_low range_hi=0 tramp=10u; 11 values from 0.00015574 to 0.15864 |
+| function_tt | met on the schematic | 3.70835 % (at most 10) at ff_cold_low range_hi=1; 2 values from 3.686 to 3.7083 |
+| function | met on the schematic | 3.70835 % (at most 40) at ff_cold_low range_hi=1; 2 values from 3.686 to 3.7083 |
+| startup_peak | missed on the schematic | 155.2345 % (at most 150) at ff_cold_low range_hi=1 tramp=10u vdd=1.98; 25 values from 100 to 155.23, 12 outside |
+| startup_time | met on the schematic | 91.3699 us (at most 150) at ff_cold_low range_hi=0 tramp=10u vdd=1.98; 32 values from 62.596 to 91.37 |
 
 ## ff_hot_low
 
-`signoff sim benches/records.toml lo line startup function --corner ff_hot_low --samples 0 --out build/records/ff_hot_low`
+`signoff sim benches/records.toml lo line startup function --corner ff_hot_low --samples 0 --out build/records/ff_hot_low -j 8`
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current | met on the schematic | 21.5939 nA (at least 12, at most 28) at ff_hot_low; 2 values from 21.594 to 21.594 |
-| line_sensitivity | met on the schematic | 0.264384 %/V (at most 2) at ff_hot_low range_hi=0; 8 values from 0.18801 to 0.26438 |
-| startup | met on the schematic | 1.316014 % (at most 5) at ff_hot_low range_hi=0 tramp=10u; 13 values from 0 to 1.316 |
-| function_tt | met on the schematic | 7.96335 % (at most 10) at ff_hot_low range_hi=0; 2 values from 7.9239 to 7.9634 |
-| function | met on the schematic | 7.96335 % (at most 40) at ff_hot_low range_hi=0; 2 values from 7.9239 to 7.9634 |
-| startup_peak | met on the schematic | 100.0004 % (at most 150) at ff_hot_low range_hi=0 tramp=1m; 7 values from 100 to 100 |
+| lo_current | met on the schematic | 21.594 nA (at least 12, at most 28) at ff_hot_low; 2 values from 21.594 to 21.594 |
+| line_sensitivity | met on the schematic | 0.227235 %/V (at most 2) at ff_hot_low range_hi=0; 7 values from 0.16645 to 0.22723 |
+| startup | met on the schematic | 0.4901364 % (at most 5) at ff_hot_low range_hi=0 tramp=10u; 12 values from 0.00037062 to 0.49014 |
+| function_tt | met on the schematic | 7.96755 % (at most 10) at ff_hot_low range_hi=0; 2 values from 7.9252 to 7.9676 |
+| function | met on the schematic | 7.96755 % (at most 40) at ff_hot_low range_hi=0; 2 values from 7.9252 to 7.9676 |
+| startup_peak | met on the schematic | 119.9768 % (at most 150) at ff_hot_low range_hi=1 tramp=10u vdd=1.98; 23 values from 100 to 119.98 |
+| startup_time | met on the schematic | 125.9659 us (at most 150) at ff_hot_low range_hi=0 tramp=10u vdd=1.62; 32 values from 37.328 to 125.97 |
 
 ## ff_cold_high
 
-`signoff sim benches/records.toml lo line startup function --corner ff_cold_high --samples 0 --out build/records/ff_cold_high`
+`signoff sim benches/records.toml lo line startup function --corner ff_cold_high --samples 0 --out build/records/ff_cold_high -j 8`
 
 | Row | Verdict | Worst and where |
 |---|---|---|
 | lo_current | met on the schematic | 19.2805 nA (at least 12, at most 28) at ff_cold_high; 2 values from 19.28 to 19.281 |
-| line_sensitivity | met on the schematic | 0.284604 %/V (at most 2) at ff_cold_high range_hi=0; 8 values from 0.21296 to 0.2846 |
-| startup | met on the schematic | 0.1409825 % (at most 5) at ff_cold_high range_hi=1 tramp=10u; 9 values from 0.00077834 to 0.14098 |
-| function_tt | met on the schematic | 3.6403 % (at most 10) at ff_cold_high range_hi=1; 2 values from 3.5995 to 3.6403 |
-| function | met on the schematic | 3.6403 % (at most 40) at ff_cold_high range_hi=1; 2 values from 3.5995 to 3.6403 |
-| startup_peak | missed on the schematic | 228.4702 % (at most 150) at ff_cold_high range_hi=1 tramp=10u; 16 values from 100.83 to 228.47, 5 outside |
+| line_sensitivity | met on the schematic | 0.255343 %/V (at most 2) at ff_cold_high range_hi=0; 5 values from 0.19766 to 0.25534 |
+| startup | met on the schematic | 0.1451205 % (at most 5) at ff_cold_high range_hi=0 tramp=10u; 10 values from 0.00077834 to 0.14512 |
+| function_tt | met on the schematic | 3.64045 % (at most 10) at ff_cold_high range_hi=1; 2 values from 3.5993 to 3.6404 |
+| function | met on the schematic | 3.64045 % (at most 40) at ff_cold_high range_hi=1; 2 values from 3.5993 to 3.6404 |
+| startup_peak | missed on the schematic | 155.2345 % (at most 150) at ff_cold_high range_hi=1 tramp=10u vdd=1.98; 25 values from 100 to 155.23, 12 outside |
+| startup_time | met on the schematic | 91.3699 us (at most 150) at ff_cold_high range_hi=0 tramp=10u vdd=1.98; 32 values from 62.596 to 91.37 |
 
 ## sf_cold_low
 
-`signoff sim benches/records.toml lo line startup function --corner sf_cold_low --samples 0 --out build/records/sf_cold_low`
+`signoff sim benches/records.toml lo line startup function --corner sf_cold_low --samples 0 --out build/records/sf_cold_low -j 8`
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current | met on the schematic | 19.175 nA (at least 12, at most 28) at sf_cold_low |
-| line_sensitivity | met on the schematic | 0.347265 %/V (at most 2) at sf_cold_low range_hi=0; 8 values from 0.26111 to 0.34726 |
-| startup | met on the schematic | 1.849051 % (at most 5) at sf_cold_low range_hi=0 tramp=10u; 12 values from 0.0080338 to 1.8491 |
-| function_tt | met on the schematic | 4.1602 % (at most 10) at sf_cold_low range_hi=1; 2 values from 4.1348 to 4.1602 |
-| function | met on the schematic | 4.1602 % (at most 40) at sf_cold_low range_hi=1; 2 values from 4.1348 to 4.1602 |
-| startup_peak | met on the schematic | 119.8842 % (at most 150) at sf_cold_low range_hi=1 tramp=10u; 8 values from 100 to 119.88 |
+| lo_current | met on the schematic | 19.1752 nA (at least 12, at most 28) at sf_cold_low |
+| line_sensitivity | met on the schematic | 0.275271 %/V (at most 2) at sf_cold_low range_hi=0; 6 values from 0.21053 to 0.27527 |
+| startup | met on the schematic | 0.391286 % (at most 5) at sf_cold_low range_hi=0 tramp=10u; 10 values from 0.00052167 to 0.39129 |
+| function_tt | met on the schematic | 4.1551 % (at most 10) at sf_cold_low range_hi=1; 2 values from 4.1265 to 4.1551 |
+| function | met on the schematic | 4.1551 % (at most 40) at sf_cold_low range_hi=1; 2 values from 4.1265 to 4.1551 |
+| startup_peak | met on the schematic | 143.3352 % (at most 150) at sf_cold_low range_hi=1 tramp=10u vdd=1.98; 22 values from 100 to 143.34 |
+| startup_time | met on the schematic | 117.3938 us (at most 150) at sf_cold_low range_hi=0 tramp=10u vdd=1.62; 32 values from 63.141 to 117.39 |
 
 ## fs_cold_low
 
-`signoff sim benches/records.toml lo line startup function --corner fs_cold_low --samples 0 --out build/records/fs_cold_low`
+`signoff sim benches/records.toml lo line startup function --corner fs_cold_low --samples 0 --out build/records/fs_cold_low -j 8`
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current | met on the schematic | 18.9712 nA (at least 12, at most 28) at fs_cold_low |
-| line_sensitivity | met on the schematic | 0.301917 %/V (at most 2) at fs_cold_low range_hi=0; 8 values from 0.23716 to 0.30192 |
-| startup | met on the schematic | 1.096945 % (at most 5) at fs_cold_low range_hi=1 tramp=10u; 13 values from 0.0022671 to 1.0969 |
-| function_tt | met on the schematic | 5.16745 % (at most 10) at fs_cold_low range_hi=1; 2 values from 5.1489 to 5.1674 |
-| function | met on the schematic | 5.16745 % (at most 40) at fs_cold_low range_hi=1; 2 values from 5.1489 to 5.1674 |
-| startup_peak | met on the schematic | 122.5494 % (at most 150) at fs_cold_low range_hi=1 tramp=10u; 8 values from 100 to 122.55 |
+| lo_current | met on the schematic | 18.9713 nA (at least 12, at most 28) at fs_cold_low |
+| line_sensitivity | met on the schematic | 0.275261 %/V (at most 2) at fs_cold_low range_hi=0; 6 values from 0.20938 to 0.27526 |
+| startup | met on the schematic | 0.400973 % (at most 5) at fs_cold_low range_hi=0 tramp=10u; 11 values from 0.00015817 to 0.40097 |
+| function_tt | met on the schematic | 5.1647 % (at most 10) at fs_cold_low range_hi=1; 2 values from 5.1467 to 5.1647 |
+| function | met on the schematic | 5.1647 % (at most 40) at fs_cold_low range_hi=1; 2 values from 5.1467 to 5.1647 |
+| startup_peak | met on the schematic | 139.9127 % (at most 150) at fs_cold_low range_hi=1 tramp=10u vdd=1.98; 22 values from 100 to 139.91 |
+| startup_time | met on the schematic | 118.1232 us (at most 150) at fs_cold_low range_hi=0 tramp=10u vdd=1.62; 32 values from 59.736 to 118.12 |
 
 ## fs_hot_high
 
-`signoff sim benches/records.toml lo line startup function --corner fs_hot_high --samples 0 --out build/records/fs_hot_high`
+`signoff sim benches/records.toml lo line startup function --corner fs_hot_high --samples 0 --out build/records/fs_hot_high -j 8`
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current | met on the schematic | 21.3194 nA (at least 12, at most 28) at fs_hot_high; 3 values from 21.319 to 21.319 |
-| line_sensitivity | met on the schematic | 0.289189 %/V (at most 2) at fs_hot_high range_hi=0; 8 values from 0.22063 to 0.28919 |
-| startup | met on the schematic | 0.1841601 % (at most 5) at fs_hot_high range_hi=1 tramp=10u; 11 values from 0.00065704 to 0.18416 |
-| function_tt | met on the schematic | 6.5977 % (at most 10) at fs_hot_high range_hi=0; 2 values from 6.5384 to 6.5977 |
-| function | met on the schematic | 6.5977 % (at most 40) at fs_hot_high range_hi=0; 2 values from 6.5384 to 6.5977 |
-| startup_peak | met on the schematic | 135.3892 % (at most 150) at fs_hot_high range_hi=1 tramp=10u; 16 values from 100.71 to 135.39 |
+| lo_current | met on the schematic | 21.3193 nA (at least 12, at most 28) at fs_hot_high; 2 values from 21.319 to 21.319 |
+| line_sensitivity | met on the schematic | 0.257246 %/V (at most 2) at fs_hot_high range_hi=0; 8 values from 0.18147 to 0.25725 |
+| startup | met on the schematic | 0.03039514 % (at most 5) at fs_hot_high range_hi=0 tramp=10u; 10 values from 0.00065704 to 0.030395 |
+| function_tt | met on the schematic | 6.59695 % (at most 10) at fs_hot_high range_hi=0; 2 values from 6.5377 to 6.5969 |
+| function | met on the schematic | 6.59695 % (at most 40) at fs_hot_high range_hi=0; 2 values from 6.5377 to 6.5969 |
+| startup_peak | met on the schematic | 108.8587 % (at most 150) at fs_hot_high range_hi=1 tramp=10u vdd=1.98; 26 values from 100 to 108.86 |
+| startup_time | met on the schematic | 147.5048 us (at most 150) at fs_hot_high range_hi=0 tramp=10u vdd=1.62; 32 values from 24.872 to 147.5 |

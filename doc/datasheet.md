@@ -172,7 +172,7 @@ The model's line term is fitted from one output unit with its bias held, so it l
 
 ## Not covered
 
-- The start-up's floor and hold current follow the supply, so its release moves from 66 to 80% of the final current at 1.62 V to 108 to 136% at 1.98 V (doc/diagnostics.md). The peak and the time to 5% are met at both ends, by 10 points and 6 us at the worst corners.
+- The start-up's floor and hold current follow the supply, so its release moves from 66 to 80% of the final current at 1.62 V to 108 to 136% at 1.98 V (doc/diagnostics.md). The peak and the time to 5% are met at both ends of the supply at the five locked corners, by 10 points and 6 us at the worst. At two crossings outside them they are not: 155.2% at ff, 0 C, 1.98 V and 164.2 us at ss, 70 C, 1.62 V (doc/crossings.md, signoff/pending).
 - The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks. The low-range supply current comes from a plot deck, not from a sign-off row.
 - The supply current in power-down was not measured on the top level, only on the array and start-up (8.6 nA at tt, design notes).
 - The control is simulated from its gate netlist, not from its layout, and the IP is not yet assembled as one macro: the areas above are the drawn cells'.
