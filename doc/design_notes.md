@@ -195,6 +195,8 @@ Once VBC became a port of humbias_array, the array's own bench still placed the 
 
 `.ci/run` on a clean clone of commit d73778a, with an empty HOME, took 17 min 19 s of wall time and 113 CPU minutes on 8 cores, with nothing else running. It ended SIGNOFF PASS for humbias (every row met on the extracted array and start-up, three planted faults caught), humbias_array (its layout fault caught) and humbias_startup. That clone had no shared folder beside it, so signoff reported the lock check as not applicable there; on the work tree the same `signoff run signoff/humbias.toml` passed the lock check, in 15 min 0 s.
 
+The last `.ci/run`, on a clean clone of commit 0c39a06 beside the shared folder with an empty HOME, took 18 min 45 s of wall time and 124 CPU minutes, passed the lock check and ended SIGNOFF PASS for all three configurations, with the same spec table as the run above. Only docs and signoff/pending changed after it.
+
 ## Crossings with the second start-up
 
 `make crossings` ran the lo, line, startup and function benches once at the seven crossings outside the locked corners, on the extracted cells (doc/crossings.md, 32 min on 8 cores). The specification's rows hold at all of them: the startup row within 0.49% and function within 8%. The project's own start-up rows, which run at both ends of the supply, miss at two of them. At ff, 0 C and 1.98 V the peak reaches 155.2% at high range with a 10 us ramp, where the hold current is largest and the core coldest; at ss, 70 C and 1.62 V the outputs need 164.2 us to come within 5% at low range, where the hold current is smallest. Both follow from the floor and the hold current conducting at full gate drive, and both stay in signoff/pending.
