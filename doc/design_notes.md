@@ -200,3 +200,14 @@ The last `.ci/run`, on a clean clone of commit 0c39a06 beside the shared folder 
 ## Crossings with the second start-up
 
 `make crossings` ran the lo, line, startup and function benches once at the seven crossings outside the locked corners, on the extracted cells (doc/crossings.md, 32 min on 8 cores). The specification's rows hold at all of them: the startup row within 0.49% and function within 8%. The project's own start-up rows, which run at both ends of the supply, miss at two of them. At ff, 0 C and 1.98 V the peak reaches 155.2% at high range with a 10 us ramp, where the hold current is largest and the core coldest; at ss, 70 C and 1.62 V the outputs need 164.2 us to come within 5% at low range, where the hold current is smallest. Both follow from the floor and the hold current conducting at full gate drive, and both stay in signoff/pending.
+
+## Compensated branch, first cut
+
+The branch was first simulated on its own netlist beside the schematic array, with the output bank's gates already on VBO (scratch runs of the lo and startup benches at tt, ss, ff, sf and fs, before the ports landed). With X as 9 units of 11.34/20 and a blend of 2 units against a 5-unit VBPT diode, the outputs read 16.83, 16.90 and 16.97 nA at 0, 27 and 70 C at tt, a drift of 0.83% but 15% below 20 nA. The counts were then taken from the unit currents of that run, and the candidate run chose X (doc/tcomp_candidates.md).
+
+## VBO jumped to VDD at release
+
+At fs_cold, 1.98 V, high range, 10 us ramp, the outputs in TCOMP = 1 peaked at 167% and fell to a third of their final value just after release. VBPT still sat at VDD when S fell, so joining VBO to it pulled the output line up. The blend units on VBP follow the injector, which forms VBP within a few microseconds, while X follows GR, which the replica charges at 140 nA through the gate area of X (about 23 us for 13 units of 11.34/20). Until X carried more than the blend, the blend held VBPT at VDD.
+
+- Joining VBPT to VBP while S is high removed the peak, but the 6 diode units of VBPT then shared the injector's hold current with the core's diode, VBP sat higher during the hold, and t5 at ss, low range, grew from 159 to 184 us.
+- The fix is a switch (MBS, on S) that cuts the blend while S is high, so VBPT forms from X alone, and an X of shorter units (11.34/8) with about a sixth of the gate area. t5 at ss is 138 us (low range) and 128 us (high range), and the peak at fs_cold is 134% (schematic runs).
