@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, once more, with the plan for the layout, after the first circuit had met every transistor row on the schematic, and again, with the plan for the second start-up and the macro, after the drawn array had signed off. Each finding came with a failing case, worked by hand or, in the last review, taken from runs of the landed design, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
+The plan was reviewed twice before any circuit existed, once more, with the plan for the layout, after the first circuit had met every transistor row on the schematic, again, with the plan for the second start-up and the macro, after the drawn array had signed off, and once more, with the plan for the PTAT-compensated mode, after the drawn start-up had signed off (R23 to R27; R28 came from reading that sign-off report). Each finding came with a failing case, worked by hand or, in the last review, taken from runs of the landed design, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,33 @@ The plan was reviewed twice before any circuit existed, once more, with the plan
      - can block the startup row inside the supply range
      - Not fixed: the floor and the hold current still conduct at full gate drive. A detector on the core's X node that tracks I_REF was tried and dropped, because a copy of M2 on X moved the core by 3 to 12% (doc/attempts/startup_peak-6.md). The project's own start-up rows run at both ends of the supply at every corner, and both are met (startup_peak 139.9%, startup_time 143.6 us at worst).
      - startup_peak and startup_time at vdd = 1.62 and 1.98 V at every corner; release_pct at both supplies in `make diag`
+   * - R23
+     - Only X pulls the output line at power-up in TCOMP = 1. At ss, 1.62 V, 0 C, low range, 10 us ramp, VBO starts near VDD, about 12 pC must leave it through X's 230 nA at most, so t5 comes to 160 to 220 us against 150 us (own row) and 200 us (binding), and C(VBP) falls from 53.7 to about 22 pF under a start-up tuned for the former.
+     - blocks startup in TCOMP = 1
+     - VBO stays on VBP while the start-up's S is high, in either mode, and moves to VBPT at release. S is a port of humbias_startup. The blend is cut while S is high, because it forms with VBP long before X forms with GR and held VBPT at VDD at release (design notes).
+     - startup_tcomp, startup_peak_tcomp and startup_time_tcomp at every corner, the last two at both supply ends
+   * - R24
+     - The blend subtracts. PMOS units on VBP source into the VBPT node that X sinks from, so an over-compensated X gets no zero slope from them, and a corner that lowers dVT by 8 mV leaves 9.4 nA per output at 70 C.
+     - blocks drift_tcomp, can block lo_current_tcomp
+     - PMOS units on VBP are the blend of an under-compensated X only, and the candidate record gives each candidate its blend with its sign. The chosen X (11.34/8) is under-compensated, so its blend subtracts.
+     - drift_tcomp at tt, lo_current_tcomp at every corner, doc/tcomp_candidates.md
+   * - R25
+     - A shorter X moves the threshold the wrong way in this kit, and a long X on G1 puts up to 3,700 um2 of gate on G1, which would add some 35 us to the start-up of TCOMP = 0.
+     - blocks the drift row, can break a met row in TCOMP = 0
+     - The candidates are L = 8, 12 and 20 um, a narrower W and lvt, each with its gate area. X sits on GR, a replica of G1 fed from VBP, so G1 keeps its load in both modes.
+     - doc/tcomp_candidates.md; startup_time in both modes
+   * - R26
+     - The mismatch budget counted M1 once. With X on G1, M1's threshold acts through I_REF and again through G1.
+     - degrades the stretch row
+     - X sits on the replica, whose own three units count once, and the model's mismatch coefficients follow the built branch, with I_X's share amplified by I_X / I_T.
+     - lo_sigma_tcomp_out0 to 3 and their stretch rows, 30 samples at tt; `make spread` in both modes
+   * - R27
+     - The branch does not fit the macro. The free slot beside the start-up and the control is 60.5 by 68 um, and a 6,000 um2 cell takes the macro over 0.055 mm2.
+     - blocks the macro's area check
+     - humbias_tcomp at most 0.008 mm2, the macro with it at most 0.065 mm2. The chosen X has 544 um2 of gate, against 2,950 um2 for the first cut at L = 20 um.
+     - the areas of signoff/humbias_tcomp.toml and signoff/humbias_macro.toml, once drawn. Neither is built yet.
+   * - R28
+     - Every figure of signoff/humbias.toml read "on the schematic", although the array and the start-up were simulated extracted, because the control's logic cells had no layout.
+     - a figure that does not say where it comes from
+     - The logic cells are listed with parasitics = "c", the kit's own layout extracted. While humbias_tcomp stays schematic, every run that holds it still reads "on the schematic", and the README says so.
+     - the report of signoff/humbias.toml
