@@ -152,7 +152,7 @@ T {holds X off with TC low} 60 210 0 0 0.2 0.2 {}
 
 T {X} 600 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -360 0 0 {name=MXC
-W=4
+W=6.25
 L=2
 nf=1
 mult=1
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 660 -330 0 1 {name=l31 lab=NX}
 C {devices/lab_pin.sym} 660 -360 0 1 {name=l32 lab=VSS}
 T {XC on the core's cascode line, at M1C's density,
 so that DIBL moves X as it moves M1} 760 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -240 0 0 {name=MX[5:0]
+C {sky130_fd_pr/nfet_01v8.sym} 640 -240 0 0 {name=MX[8:0]
 W=11.34
 L=8
 nf=1
@@ -189,12 +189,12 @@ C {devices/lab_pin.sym} 660 -270 0 1 {name=l33 lab=NX}
 C {devices/lab_pin.sym} 620 -240 0 0 {name=l34 lab=GR}
 C {devices/lab_pin.sym} 660 -210 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 660 -240 0 1 {name=l36 lab=VSS}
-T {6 units of 11.34/8, chosen by the candidate run (about 33 nA a unit).
+T {9 units of 11.34/8, chosen by the candidate run (about 33 nA a unit).
 The longer L lowers the threshold against the core unit's, which
 takes most of the core's slope out of I_X} 760 -270 0 0 0.2 0.2 {}
 
 T {VBPT DIODE} 600 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -20 0 0 {name=MTA[5:0]
+C {sky130_fd_pr/pfet_01v8.sym} 640 -20 0 0 {name=MTA[7:0]
 W=2.63
 L=20
 nf=1
@@ -210,9 +210,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 660 -50 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 620 -20 0 0 {name=l38 lab=VBPT}
-C {devices/lab_pin.sym} 660 10 0 1 {name=l39 lab=TMID[5:0]}
+C {devices/lab_pin.sym} 660 10 0 1 {name=l39 lab=TMID[7:0]}
 C {devices/lab_pin.sym} 660 -20 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 60 0 0 {name=MTB[5:0]
+C {sky130_fd_pr/pfet_01v8.sym} 640 60 0 0 {name=MTB[7:0]
 W=2.63
 L=20
 nf=1
@@ -226,14 +226,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 30 0 1 {name=l41 lab=TMID[5:0]}
+C {devices/lab_pin.sym} 660 30 0 1 {name=l41 lab=TMID[7:0]}
 C {devices/lab_pin.sym} 620 60 0 0 {name=l42 lab=VBPT}
 C {devices/lab_pin.sym} 660 90 0 1 {name=l43 lab=PT}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l44 lab=VDD}
-T {6 mirror units at 20 nA each, the output bank's own unit,
-so that each output unit mirrors I_T / 6} 760 10 0 0 0.2 0.2 {}
+T {8 mirror units at 20 nA each, the output bank's own unit,
+so that each output unit mirrors I_T / 8} 760 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 160 0 0 {name=MTC
-W=3.75
+W=5
 L=2
 nf=1
 mult=1
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 660 260 0 1 {name=l52 lab=VDD}
 T {parks VBPT at VDD with TC low} 760 250 0 0 0.2 0.2 {}
 
 T {BLEND} 1300 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -360 0 0 {name=MBA[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -360 0 0 {name=MBA[6:0]
 W=2.63
 L=20
 nf=1
@@ -288,9 +288,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1360 -390 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1320 -360 0 0 {name=l54 lab=VBP}
-C {devices/lab_pin.sym} 1360 -330 0 1 {name=l55 lab=BMID[3:0]}
+C {devices/lab_pin.sym} 1360 -330 0 1 {name=l55 lab=BMID[6:0]}
 C {devices/lab_pin.sym} 1360 -360 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -280 0 0 {name=MBB[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -280 0 0 {name=MBB[6:0]
 W=2.63
 L=20
 nf=1
@@ -304,14 +304,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1360 -310 0 1 {name=l57 lab=BMID[3:0]}
+C {devices/lab_pin.sym} 1360 -310 0 1 {name=l57 lab=BMID[6:0]}
 C {devices/lab_pin.sym} 1320 -280 0 0 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 1360 -250 0 1 {name=l59 lab=PB}
 C {devices/lab_pin.sym} 1360 -280 0 1 {name=l60 lab=VDD}
-T {4 mirror units of I_REF / 12 subtracted from I_X. The count
+T {7 mirror units of I_REF / 12 subtracted from I_X. The count
 sets the slope: X alone still rises with temperature} 1460 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -180 0 0 {name=MBC
-W=2.5
+W=4.5
 L=2
 nf=1
 mult=1
