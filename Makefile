@@ -84,6 +84,12 @@ diag: netlist layout
 crossings: netlist layout
 	$(PYTHON) benches/records.py crossings --out doc/crossings.md
 
+# Not run in CI either: 33 whole-circuit runs, about 20 minutes on 3 cores (JOBS=n to change).
+.PHONY: tcomp-candidates
+
+tcomp-candidates: $(PACKAGES) netlist layout
+	$(PYTHON) -m humbias.tcomp_candidates --out doc/tcomp_candidates.md $(if $(JOBS),-j $(JOBS))
+
 # PLOTS
 # Not run in CI. Takes about 40 minutes on 2 cores, most of it the 30 samples.
 .PHONY: plots

@@ -112,6 +112,7 @@ make test               # the control flow and the compiled model, then sizing, 
 | `make size TARGET=20n` | resizes the core and rewrites design/humbias_units.toml |
 | `make kit` | repeats the PDK characterisation |
 | `make diag`, `make crossings` | rewrite doc/diagnostics.md and doc/crossings.md |
+| `make tcomp-candidates` | measures the candidates for the PTAT-compensated mode's device X beside the running core and rewrites doc/tcomp_candidates.md (about 20 minutes on 3 cores) |
 | `make layout-png` | redraws doc/humbias_array.png and doc/humbias_startup.png |
 
 ## Views
