@@ -19,6 +19,7 @@ HARNESS = ROOT / "benches" / "humbias_harness.spice"
 LO_BENCH = ROOT / "benches" / "lo.sp"
 OUTBANK = ROOT / "xschem" / "humbias_outbank.sch"
 MIRROR = ROOT / "xschem" / "humbias_mirror.sch"
+BRANCH = ROOT / "xschem" / "humbias_tcomp.sch"
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 OUTPUTS = 4
@@ -33,6 +34,12 @@ OUTPUT_HEADROOM = 0.4  # V below VDD at the top of the output range
 SUPPLY_NOMINAL = 1.8
 OUTPUT_NOMINAL = 0.5 * (OUTPUT_LOW + SUPPLY_NOMINAL - OUTPUT_HEADROOM)
 FIT_ITERATIONS = 50
+
+# X UNIT RUN
+X_SWEEP_STOP = 0.9  # V of gate, well past weak inversion
+X_SWEEP_STEP = 0.5e-3
+X_SWEEP_POINTS = 100  # fewest usable points
+X_CURRENT_FLOOR = 1e-12  # A, junction leakage bends the sweep below this
 
 TIMEOUT = 900  # s, one ngspice run
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -104,9 +111,58 @@ def model_constants(units):
             "pmos_segments": pmos["segments"],
             "nmos_w": unit["w_um"],
             "nmos_l": unit["l_um"],
+            **branch_constants(units),
         }
     except KeyError as error:
         raise ModelError(f"design file lacks {error}") from error
+
+
+def branch_constants(units):
+    """Counts, sizes and mismatch of the compensated branch, read from its schematic."""
+    pmos, mirror = units["pmos_unit"], units["mirror_counts"]
+    diode = mirror["branch2_diode"]
+
+    def mirror_units(first, second):
+        # each mirror unit is two segments in series, drawn as two arrays of equal count
+        upper, lower = schematic_device(BRANCH, first), schematic_device(BRANCH, second)
+        for name, (width, length, _) in ((first, upper), (second, lower)):
+            if not (math.isclose(width, pmos["w_um"]) and math.isclose(length, pmos["segment_l_um"])):
+                raise ModelError(f"{name} in {BRANCH} is {width:g}/{length:g}, not the mirror's unit segment")
+        if upper[2] != lower[2] or pmos["segments"] != 2:
+            raise ModelError(f"{first} and {second} in {BRANCH} do not pair into two-segment units")
+        return upper[2]
+
+    replica_feed = mirror_units("MRA", "MRB")
+    blend = mirror_units("MBA", "MBB")
+    vbpt = mirror_units("MTA", "MTB")
+    replica_w, replica_l, replica = schematic_device(BRANCH, "MRN")
+    x_w, x_l, x_count = schematic_device(BRANCH, "MX")
+    for name in ("MRN", "MX"):
+        if schematic_model(BRANCH, name) != "nfet_01v8":
+            raise ModelError(f"{name} in {BRANCH} is no longer an nfet_01v8, which the X unit run assumes")
+
+    # MISMATCH, ONE SIGMA IN PERCENT OR MV
+    gm_id = pmos["gm_id_per_v"] * 1e-3  # per mV
+    pmos_area = pmos["segments"] * pmos["w_um"] * pmos["segment_l_um"]
+    return {
+        "rp_units": replica_feed,
+        "rn_units": replica,
+        "x_units": x_count,
+        "x_ratio": (x_w / x_l) / (replica_w / replica_l),
+        "blend_units": blend,
+        "vbpt_units": vbpt,
+        "sigma_rp": 100.0 * gm_id * size.pair_sigma(size.AVT_PFET, replica_feed * pmos_area, diode * pmos_area),
+        "sigma_vt_rn": size.AVT_NFET / math.sqrt(replica * replica_w * replica_l),
+        "sigma_vt_x": size.AVT_NFET / math.sqrt(x_count * x_w * x_l),
+        "sigma_blend": 100.0 * gm_id * size.pair_sigma(size.AVT_PFET, blend * pmos_area, diode * pmos_area),
+        "sigma_unit_tc": 100.0 * gm_id * size.pair_sigma(
+            size.AVT_PFET, mirror["group_a_per_output"] * pmos_area, vbpt * pmos_area),
+        "replica_w": replica_w,
+        "replica_l": replica_l,
+        "x_w": x_w,
+        "x_l": x_l,
+        "x_drain": units["core_sim"]["vds1_mv"] * 1e-3,
+    }
 
 
 def core_sigma_pct(constants):
@@ -119,16 +175,52 @@ def i_ref(constants, i_sq):
     return constants["r_core"] * i_sq * constants["s2"] * constants["if2"]
 
 
+# COMPENSATED BRANCH
+
+def branch_currents(parameters, phit):
+    """Replica, X and VBPT diode currents of the model, in A, from its card's values."""
+    try:
+        unit = i_ref(parameters, parameters["i_sq"]) / parameters["ref_units"]
+        replica = parameters["rp_units"] * unit / parameters["rn_units"]
+        x = replica * parameters["x_ratio"] * math.exp(parameters["dvt"] / (parameters["n_x"] * phit))
+        blend = parameters["blend_units"] * unit
+    except KeyError as error:
+        raise ModelError(f"the compensated branch needs {error}") from error
+    except (ZeroDivisionError, OverflowError) as error:
+        raise ModelError(f"the compensated branch has no current: {error}") from error
+    total = parameters["x_units"] * x - blend
+    return {"unit": unit, "replica": replica, "x": x, "blend": blend, "total": total,
+            "output_unit": total / parameters["vbpt_units"]}
+
+
+def branch_sigma_pct(parameters, phit):
+    """One sigma of the branch's shared error e_tc, in percent, each term by its weight in I_T."""
+    currents = branch_currents(parameters, phit)
+    if currents["total"] <= 0.0:
+        raise ModelError(f"the blend of {currents['blend']:.4g} A leaves no current at VBPT")
+    weight_x = parameters["x_units"] * currents["x"] / currents["total"]
+    weight_blend = currents["blend"] / currents["total"]
+    threshold_pct = 0.1 * math.hypot(parameters["sigma_vt_rn"], parameters["sigma_vt_x"]) / (parameters["n_x"] * phit)
+    return math.sqrt((weight_x * parameters["sigma_rp"]) ** 2 + (weight_x * threshold_pct) ** 2
+                     + (weight_blend * parameters["sigma_blend"]) ** 2)
+
+
 MODEL_KEYS = ("i_sq", "r_core", "s2", "if2", "ref_units", "k1", "k2", "ls", "g_out", "v_supply_nom",
               "v_nom", "tau0", "s_dvth12", "sigma_dvth12", "s_dvth34", "sigma_dvth34", "sigma_k1",
-              "sigma_k2", "sigma_unit", "group_a", "group_b")
+              "sigma_k2", "sigma_unit", "group_a", "group_b", "rp_units", "rn_units", "x_units",
+              "x_ratio", "blend_units", "vbpt_units", "sigma_rp", "sigma_vt_rn", "sigma_vt_x",
+              "sigma_blend", "sigma_unit_tc")
+# Fitted at each corner by the X unit run. A TCOMP = 0 card leaves them at the model's defaults,
+# which its outputs never see.
+BRANCH_FIT_KEYS = ("dvt", "n_x")
 
 
-def model_card(parameters):
-    missing = [key for key in MODEL_KEYS if key not in parameters]
+def model_card(parameters, tcomp=False):
+    keys = MODEL_KEYS + (BRANCH_FIT_KEYS if tcomp else ())
+    missing = [key for key in keys if key not in parameters]
     if missing:
         raise ModelError(f"model card lacks {', '.join(missing)}")
-    values = " ".join(f"{key}={parameters[key]:.9g}" for key in MODEL_KEYS)
+    values = " ".join(f"{key}={parameters[key]:.9g}" for key in keys)
     return f".model {MODEL_NAME} {MODULE} {values}"
 
 
@@ -153,6 +245,15 @@ def schematic_device(path, name):
         raise ModelError(f"{name} in {path} has no plain W and L")
     count = abs(int(match.group(1)) - int(match.group(2))) + 1 if match.group(1) else 1
     return float(fields["W"]), float(fields["L"]), count
+
+
+def schematic_model(path, name):
+    text = pathlib.Path(path).read_text()
+    match = re.search(r"\{name=" + re.escape(name) + r"(?:\[\d+:\d+\])?\s(.*?)\}", text, re.S)
+    model = re.search(r"^model=(\S+)$", match.group(1), re.M) if match else None
+    if not model:
+        raise ModelError(f"{path} has no device {name} with a model")
+    return model.group(1)
 
 
 # FIT OF LS AND G_OUT
@@ -274,6 +375,66 @@ def unit_deck(folder, header, constants, vt):
     return deck
 
 
+# X UNIT RUN
+# dVT is the one that makes exp(dVT / (n phi_t)) give I_X over I_U per square at the replica's
+# current, with n from the core unit's slope there. That is the gate-voltage difference at equal
+# current per square as long as both stay in weak inversion.
+
+def x_unit_deck(folder, header, constants):
+    drain = constants["x_drain"]
+    lines = [
+        "* one X unit beside one core unit at M1's drain voltage, gate swept through weak inversion",
+        f".include {header}",
+        "vg g 0 0",
+        f"vdu du 0 {drain:.6g}",
+        f"vdx dx 0 {drain:.6g}",
+        device("XU", "du", "g", "0", "0", "nfet_01v8", constants["replica_w"], constants["replica_l"]),
+        device("XX", "dx", "g", "0", "0", "nfet_01v8", constants["x_w"], constants["x_l"]),
+        *kit.CONTROL_START,
+        f"dc vg 0 {X_SWEEP_STOP:g} {X_SWEEP_STEP:g}",
+        "wrdata xunit.dat i(vdu) i(vdx)",
+        *kit.CONTROL_END,
+    ]
+    deck = folder / "xunit.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def read_x_sweep(path):
+    """Gate voltage and the currents of the core unit and of X, from wrdata's three columns."""
+    try:
+        with open(path) as handle:
+            handle.readline()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read the X unit sweep {path}: {error}") from error
+    if data.shape[1] != 3 or data.shape[0] < X_SWEEP_POINTS:
+        raise ModelError(f"X unit sweep {path} holds {data.shape[0]} rows of {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"X unit sweep {path} holds values that are not finite")
+    return data[:, 0], np.abs(data[:, 1]), np.abs(data[:, 2])
+
+
+def fit_x_unit(gate, unit_current, x_current, unit_ratio, x_ratio, replica, phit):
+    """dVT and n at the replica's unit current; the ratios are W/L of the core unit and of X."""
+    gate, unit_current, x_current = (np.asarray(values, dtype=float) for values in (gate, unit_current, x_current))
+    usable = (unit_current > X_CURRENT_FLOOR) & (x_current > X_CURRENT_FLOOR)
+    if usable.sum() < X_SWEEP_POINTS:
+        raise ModelError(f"the X unit sweep has {usable.sum()} points above {X_CURRENT_FLOOR:g} A")
+    gate, log_unit, log_x = gate[usable], np.log(unit_current[usable]), np.log(x_current[usable])
+    if np.any(np.diff(gate) <= 0.0) or np.any(np.diff(log_unit) <= 0.0) or np.any(np.diff(log_x) <= 0.0):
+        raise ModelError("the X unit sweep does not rise with the gate voltage")
+    target = math.log(replica)
+    if not log_unit[0] < target < log_unit[-1]:
+        raise ModelError(f"the X unit sweep does not reach the replica's {replica:.4g} A")
+
+    operating = float(np.interp(target, log_unit, gate))
+    slope = float(np.interp(operating, gate, np.gradient(log_unit, gate)))
+    n = 1.0 / (phit * slope)
+    log_ratio = float(np.interp(operating, gate, log_x)) - target - math.log(x_ratio / unit_ratio)
+    return {"dvt": n * phit * log_ratio, "n_x": n, "gate": operating}
+
+
 # OUTPUT UNIT FIT
 
 def fit_deck(folder, header, constants, unit_current):
@@ -368,18 +529,24 @@ def lo_stimulus():
 
 def wrapper_lines():
     return [".subckt humbias VDD VSS EN RANGE IOUT0 IOUT1 IOUT2 IOUT3",
-            instance_line("nmodel", ["VDD", "VSS", "EN", "RANGE", "IOUT0", "IOUT1", "IOUT2", "IOUT3"]),
+            instance_line("nmodel", ["VDD", "VSS", "EN", "RANGE", "VSS", "IOUT0", "IOUT1", "IOUT2", "IOUT3"]),
             ".ends"]
 
 
-def model_lo_deck(folder, header, parameters):
+def mode_lines(tcomp):
+    # placed after the harness, whose own .param tcomp=0 it overrides, as signoff's --at does
+    return [".param tcomp=1"] if tcomp else []
+
+
+def model_lo_deck(folder, header, parameters, tcomp=False):
     lines = [
         "* Verilog-A model of humbias in the lo bench's conditions",
         f".include {header}",
-        model_card(parameters),
+        model_card(parameters, tcomp),
         *wrapper_lines(),
         *harness_lines(model=True),
         *lo_stimulus(),
+        *mode_lines(tcomp),
         ".control",
         f"pre_osdi {COMPILED}",
         "set num_threads=1",
@@ -393,7 +560,7 @@ def model_lo_deck(folder, header, parameters):
     return deck
 
 
-def transistor_lo_deck(folder, header, netlist):
+def transistor_lo_deck(folder, header, netlist, tcomp=False):
     # Batch mode without a control section, as signoff runs its decks: a control-mode run keeps
     # every node of the extracted array and takes twice as long.
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -404,6 +571,7 @@ def transistor_lo_deck(folder, header, netlist):
         f".include {kit.pdk_root() / CELL_LIBRARY}",
         *harness_lines(model=False),
         *lo_stimulus(),
+        *mode_lines(tcomp),
         ".end",
     ]
     deck = folder / "transistor_lo.sp"
@@ -418,6 +586,18 @@ def environment(name):
     if not value:
         raise ModelError(f"{name} is not set; the bench runs under signoff")
     return value
+
+
+def mode(value):
+    """TCOMP of the run from signoff's SIGNOFF_TCOMP, 0 when unset."""
+    text = (value or "0").strip()
+    try:
+        number = float(text)
+    except ValueError as error:
+        raise ModelError(f"SIGNOFF_TCOMP = {value!r} is not 0 or 1") from error
+    if number not in (0.0, 1.0):
+        raise ModelError(f"SIGNOFF_TCOMP = {value!r} is not 0 or 1")
+    return number == 1.0
 
 
 def check_compiled():
@@ -435,6 +615,7 @@ def bench():
     supply = float(environment("SIGNOFF_VDD"))
     if not math.isclose(supply, SUPPLY_NOMINAL):
         raise ModelError(f"the model bench runs at {SUPPLY_NOMINAL} V, not {supply} V")
+    tcomp = mode(os.environ.get("SIGNOFF_TCOMP"))
     check_compiled()
     constants = model_constants(load_units())
 
@@ -451,11 +632,22 @@ def bench():
     text = run_ngspice(fit_deck(folder, header, constants, reference / constants["ref_units"]))
     fit = fit_line_and_output(read_points(text, len(fit_points())))
 
-    # MODEL AND TRANSISTORS
+    # X BESIDE THE CORE UNIT
     parameters = {**constants, "i_sq": i_sq, "ls": fit["ls"], "g_out": fit["g_out"]}
+    if tcomp:
+        replica = constants["rp_units"] * reference / constants["ref_units"] / constants["rn_units"]
+        kit.run_ngspice(x_unit_deck(folder, header, constants), "xunit.dat", TIMEOUT)
+        x_fit = fit_x_unit(*read_x_sweep(folder / "xunit.dat"), constants["replica_w"] / constants["replica_l"],
+                           constants["x_w"] / constants["x_l"], replica, vt)
+        parameters.update(dvt=x_fit["dvt"], n_x=x_fit["n_x"])
+        branch = branch_currents(parameters, vt)
+        if branch["total"] <= 0.0:
+            raise ModelError(f"the model leaves no current at VBPT (I_T = {branch['total']:.4g} A)")
+
+    # MODEL AND TRANSISTORS
     names = [f"iout{index}_na" for index in range(OUTPUTS)]
-    model = read_measures(run_ngspice(model_lo_deck(folder, header, parameters)), names)
-    transistor = read_measures(run_ngspice(transistor_lo_deck(folder, header, netlist)), names)
+    model = read_measures(run_ngspice(model_lo_deck(folder, header, parameters, tcomp)), names)
+    transistor = read_measures(run_ngspice(transistor_lo_deck(folder, header, netlist, tcomp)), names)
 
     print(f"i_sq_na = {unit['i_sq_mobility_na']:.6g}")
     print(f"i_sq_saturated_na = {unit['i_sq_na']:.6g}")
@@ -466,6 +658,12 @@ def bench():
     print(f"ls_pct_per_v = {100 * fit['ls']:.6g}")
     print(f"g_out_pct_per_v = {100 * fit['g_out']:.6g}")
     print(f"fit_scale = {fit['scale'] * constants['ref_units'] / reference:.6g}")
+    if tcomp:
+        print(f"dvt_mv = {1e3 * x_fit['dvt']:.6g}")
+        print(f"n_x = {x_fit['n_x']:.6g}")
+        print(f"i_x_na = {1e9 * branch['x']:.6g}")
+        print(f"i_t_na = {1e9 * branch['total']:.6g}")
+        print(f"sigma_tc_pct = {branch_sigma_pct(parameters, vt):.6g}")
     for index, name in enumerate(names):
         print(f"iout{index}_model_na = {model[name]:.6g}")
         print(f"iout{index}_transistor_na = {transistor[name]:.6g}")

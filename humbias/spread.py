@@ -22,11 +22,14 @@ SEED = 130
 SAMPLES = 2000
 TRANSISTOR_SAMPLES = 30
 CONFIDENCE = 0.90
-JOBS = "3"
+JOBS = 3
 RUN = pathlib.Path("build/spread")
 COMMAND = "make spread"
-DRAWS = ("z_core", "z0", "z1", "z2", "z3")
+DRAWS = ("z_core", "z0", "z1", "z2", "z3", "z_tc")
 SENSE_LINE = re.compile(rf"^\s*v(\d+)_(\d)#branch\s*=\s*({model.NUMBER})\s*$", re.I)
+# operating points of the spread deck, as (TCOMP, RANGE)
+POINTS = ((0, "low"), (0, "high"), (1, "low"))
+POINT_LINE = re.compile(r"^tcomp (\d) range (low|high)$")
 
 
 class SpreadError(RuntimeError):
@@ -68,9 +71,9 @@ def sigma_over_mean_pct(currents):
 
 # TRANSISTOR RUNS
 
-def simulate(bench, samples, out):
+def simulate(bench, samples, out, jobs=JOBS, tcomp=0):
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples),
-               "--out", str(out), "-j", JOBS]
+               *(["--at", f"tcomp={tcomp}"] if tcomp else []), "--out", str(out), "-j", str(jobs)]
     result = subprocess.run(command, capture_output=True, text=True)
     lines = result.stdout.rstrip().splitlines()
     # A missed row exits 1 after the whole report; its figures are still recorded
@@ -80,7 +83,7 @@ def simulate(bench, samples, out):
     return " ".join(command), result.stdout
 
 
-def transistor_sigmas(text, count=TRANSISTOR_SAMPLES):
+def transistor_sigmas(text, count=TRANSISTOR_SAMPLES, tcomp=0):
     """Each output's sigma/mean in percent from the lo_sigma_outN rows."""
     rows = {row: detail for row, _, detail in records.row_lines(text)}
     sigmas = []
@@ -89,6 +92,8 @@ def transistor_sigmas(text, count=TRANSISTOR_SAMPLES):
         match = re.match(rf"({model.NUMBER}) .*sigma/mean of (\d+) samples", detail or "")
         if not match:
             raise SpreadError(f"no sigma/mean of output {index} in:\n{text}")
+        if ("tcomp=1" in detail) != bool(tcomp):
+            raise SpreadError(f"output {index} was not run with TCOMP = {tcomp}: {detail}")
         if int(match.group(2)) != count:
             raise SpreadError(f"output {index} has {match.group(2)} samples, expected {count}")
         sigmas.append(100.0 * float(match.group(1)))
@@ -108,13 +113,18 @@ def transistor_spreads(values_csv, count=TRANSISTOR_SAMPLES):
     return spreads
 
 
-def model_parameters(text):
-    """i_sq, ls and g_out that the model bench printed at tt."""
+def model_parameters(text, tcomp=0):
+    """i_sq, ls and g_out that the model bench printed at tt, and with TCOMP = 1 dvt and n_x."""
     found = records.figure_lines(text, "model")
     if len(found) != 1:
         raise SpreadError(f"expected one model run, found {len(found)}")
-    figures = found[0][1]
+    where, figures = found[0]
+    if ("tcomp=1" in where) != bool(tcomp):
+        raise SpreadError(f"model run at {where} is not the run with TCOMP = {tcomp}")
     try:
+        if tcomp:
+            return {"dvt": float(figures["dvt_mv"]) * 1e-3, "n_x": float(figures["n_x"]),
+                    "sigma_tc": float(figures["sigma_tc_pct"])}
         return {"i_sq": float(figures["i_sq_na"]) * 1e-9,
                 "ls": float(figures["ls_pct_per_v"]) / 100.0,
                 "g_out": float(figures["g_out_pct_per_v"]) / 100.0}
@@ -125,16 +135,20 @@ def model_parameters(text):
 # MODEL RUN
 
 def draws(seed=SEED, samples=SAMPLES):
-    return np.random.default_rng(seed).standard_normal((samples, len(DRAWS)))
+    # z_tc comes after the draws of the TCOMP = 0 model, which keep their values
+    generator = np.random.default_rng(seed)
+    table = generator.standard_normal((samples, len(DRAWS) - 1))
+    return np.hstack([table, generator.standard_normal((samples, 1))])
 
 
 def spread_deck(folder, parameters, table):
     lines = [
         f"* Verilog-A model of humbias over {len(table)} mismatch samples",
-        model.model_card(parameters),
+        model.model_card(parameters, tcomp=True),
         f"vsupply vdd 0 {SUPPLY:g}",
         f"ven en 0 {SUPPLY:g}",
         "vrange range 0 0",
+        "vtcomp tcomp 0 0",
         "",
         "* Every output drives one fixed load voltage. The receiver diodes of a few thousand samples",
         "* take gigabytes in ngspice, and g_out moves an output by less than 1e-4 per volt.",
@@ -142,28 +156,23 @@ def spread_deck(folder, parameters, table):
     ]
     for sample, row in enumerate(table):
         outputs = [f"o{sample}_{index}" for index in range(model.OUTPUTS)]
-        lines.append(model.instance_line(f"n{sample}", ["vdd", "0", "en", "range", *outputs],
+        lines.append(model.instance_line(f"n{sample}", ["vdd", "0", "en", "range", "tcomp", *outputs],
                                          dict(zip(DRAWS, row))))
         for index, node in enumerate(outputs):
             lines.append(f"v{sample}_{index} {node} load 0")
     senses = [f"v{sample}_{index}#branch" for sample in range(len(table)) for index in range(model.OUTPUTS)]
     for start in range(0, len(senses), 50):
         lines.append(".save " + " ".join(senses[start:start + 50]))
-    lines += [
-        ".control",
-        f"pre_osdi {model.COMPILED}",
-        "set num_threads=1",
-        "op",
-        "echo range low",
-        "print all",
-        f"alter vrange dc = {SUPPLY:g}",
-        "op",
-        "echo range high",
-        "print all",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += [".control", f"pre_osdi {model.COMPILED}", "set num_threads=1"]
+    for tcomp, level in POINTS:
+        lines += [
+            f"alter vtcomp dc = {tcomp * SUPPLY:g}",
+            f"alter vrange dc = {(level == 'high') * SUPPLY:g}",
+            "op",
+            f"echo tcomp {tcomp} range {level}",
+            "print all",
+        ]
+    lines += ["quit", ".endc", ".end"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "spread.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -171,22 +180,28 @@ def spread_deck(folder, parameters, table):
 
 
 def read_currents(text, samples):
-    """Output currents of both ranges, each an array of samples by outputs."""
+    """Output currents at each of POINTS, an array of samples by outputs each."""
     tables, current = {}, None
     for line in text.splitlines():
-        if line.strip() in ("range low", "range high"):
-            current = line.split()[1]
+        point = POINT_LINE.match(line.strip())
+        if point:
+            current = (int(point.group(1)), point.group(2))
+            if current in tables:
+                raise SpreadError(f"model run printed {line.strip()!r} twice")
             tables[current] = np.full((samples, model.OUTPUTS), np.nan)
             continue
         match = SENSE_LINE.match(line)
         if match and current:
-            tables[current][int(match.group(1)), int(match.group(2))] = float(match.group(3))
-    if set(tables) != {"low", "high"}:
-        raise SpreadError("model run printed no currents for both ranges")
-    for name, table in tables.items():
+            sample, index = int(match.group(1)), int(match.group(2))
+            if sample >= samples or index >= model.OUTPUTS:
+                raise SpreadError(f"model run printed an unexpected current {line.strip()!r}")
+            tables[current][sample, index] = float(match.group(3))
+    if set(tables) != set(POINTS):
+        raise SpreadError(f"model run printed currents at {sorted(tables)}, expected {list(POINTS)}")
+    for (tcomp, level), table in tables.items():
         if not np.all(np.isfinite(table)) or np.any(table <= 0.0):
-            raise SpreadError(f"model run left currents missing or not positive at {name} range")
-    return tables["low"], tables["high"]
+            raise SpreadError(f"model run left currents missing or not positive at TCOMP = {tcomp}, {level} range")
+    return tables
 
 
 # RECORD
@@ -195,25 +210,37 @@ def agreement(value, interval):
     return "yes" if interval[0] <= value <= interval[1] else "no"
 
 
+def sigma_rows(model_sigma, transistor_sigma, intervals):
+    return [f"| IOUT{index} | {model_sigma[index]:.3f}% | {transistor_sigma[index]:.3f}% | "
+            f"{intervals[index][0]:.3f}% to {intervals[index][1]:.3f}% | "
+            f"{agreement(model_sigma[index], intervals[index])} |"
+            for index in range(model.OUTPUTS)]
+
+
 def write_record(path, result):
-    model_sigma, transistor_sigma = result["model_sigma"], result["transistor_sigma"]
+    samples, transistor_samples = result["samples"], result["transistor_samples"]
     spread_interval = result["spread_interval"]
+    header = (f"| Output | Model, {samples} samples | Transistors, {transistor_samples} samples | "
+              f"{100 * CONFIDENCE:.0f}% interval | Agrees |")
     lines = [
         f"Generated by `{COMMAND}` (python3 -m humbias.spread), not edited by hand.",
         "",
         "# Model spread against the transistors",
         "",
-        f"We ran the Verilog-A model at {CORNER} over {SAMPLES} samples of its own draws "
+        f"We ran the Verilog-A model at {CORNER} over {samples} samples of its own draws "
         f"(numpy default_rng, seed {SEED}), one instance a sample with every output held at "
-        f"{LOAD_VOLTAGE:g} V, in an operating point at {SUPPLY:g} V at low and at high range. Its I_SQ, LS "
-        f"and g_out are those that the model bench printed at {CORNER}. The transistor figures come from the "
-        f"{TRANSISTOR_SAMPLES}-sample runs of the lo and hi benches on the extracted array, and sigma/mean is "
+        f"{LOAD_VOLTAGE:g} V, in an operating point at {SUPPLY:g} V at low and at high range with TCOMP = 0 "
+        f"and at low range with TCOMP = 1. Its I_SQ, LS and g_out are those that the model bench printed at "
+        f"{CORNER}, and its dVT ({1e3 * result['dvt']:.3f} mV) and n ({result['n_x']:.4g}) those that it printed "
+        f"at {CORNER} with TCOMP = 1. The transistor figures come from the {transistor_samples}-sample runs of "
+        f"the lo and hi benches on the extracted array, and of the lo bench with TCOMP = 1, and sigma/mean is "
         f"the statistic that signoff computed for the lo_sigma rows. Each transistor figure carries its "
-        f"{100 * CONFIDENCE:.0f}% confidence interval, chi-square with {TRANSISTOR_SAMPLES - 1} degrees of "
+        f"{100 * CONFIDENCE:.0f}% confidence interval, chi-square with {transistor_samples - 1} degrees of "
         f"freedom for sigma/mean and Student t for the mean spread. The model agrees where its figure falls "
         f"inside that interval.",
         "",
-        f"The model agrees with the transistors on {result['agreements']} of {model.OUTPUTS + 1} figures.",
+        f"The model agrees with the transistors on {result['agreements']} of {model.OUTPUTS + 1} figures "
+        f"with TCOMP = 0 and on {result['agreements_tc']} of {model.OUTPUTS} with TCOMP = 1.",
         "",
         "Runs:",
         "",
@@ -221,22 +248,16 @@ def write_record(path, result):
         "",
         "## Output sigma/mean, low range",
         "",
-        f"| Output | Model, {SAMPLES} samples | Transistors, {TRANSISTOR_SAMPLES} samples | "
-        f"{100 * CONFIDENCE:.0f}% interval | Agrees |",
+        header,
         "|---|---|---|---|---|",
-    ]
-    for index in range(model.OUTPUTS):
-        interval = result["sigma_intervals"][index]
-        lines.append(f"| IOUT{index} | {model_sigma[index]:.3f}% | {transistor_sigma[index]:.3f}% | "
-                     f"{interval[0]:.3f}% to {interval[1]:.3f}% | {agreement(model_sigma[index], interval)} |")
-    lines += [
+        *sigma_rows(result["model_sigma"], result["transistor_sigma"], result["sigma_intervals"]),
         "",
         "## Spread among the four outputs, high range",
         "",
         "The figure is the sample standard deviation of the four outputs over their mean within one sample, "
         "averaged over the samples.",
         "",
-        f"| Figure | Model, {SAMPLES} samples | Transistors, {TRANSISTOR_SAMPLES} samples | "
+        f"| Figure | Model, {samples} samples | Transistors, {transistor_samples} samples | "
         f"{100 * CONFIDENCE:.0f}% interval | Agrees |",
         "|---|---|---|---|---|",
         f"| Mean spread | {result['model_spread']:.3f}% | {result['transistor_spread']:.3f}% | "
@@ -244,47 +265,72 @@ def write_record(path, result):
         f"{agreement(result['model_spread'], spread_interval)} |",
         f"| Largest spread | {result['model_spread_max']:.3f}% | {result['transistor_spread_max']:.3f}% | | |",
         "",
-        f"{result['model_over_limit']} of {SAMPLES} model samples exceed the 1.5% limit of hi_spread.",
+        f"{result['model_over_limit']} of {samples} model samples exceed the 1.5% limit of hi_spread.",
+        "",
+        "## Output sigma/mean, low range, TCOMP = 1",
+        "",
+        f"The model's shared error of the compensated branch is {result['branch_sigma']:.3f}% (one sigma), "
+        f"with the replica, X and the blend each weighted by its share of I_T.",
+        "",
+        header,
+        "|---|---|---|---|---|",
+        *sigma_rows(result["model_sigma_tc"], result["transistor_sigma_tc"], result["sigma_intervals_tc"]),
         "",
     ]
     pathlib.Path(path).write_text("\n".join(lines))
 
 
-def run(out):
+def count_agreements(values, intervals):
+    return sum(agreement(value, interval) == "yes" for value, interval in zip(values, intervals))
+
+
+def run(out, samples=SAMPLES, transistor_samples=TRANSISTOR_SAMPLES, jobs=JOBS):
     commands = []
-    command, text = simulate("model", 0, RUN / "model")
+    command, text = simulate("model", 0, RUN / "model", jobs)
     commands.append(command)
     constants = model.model_constants(model.load_units())
     parameters = {**constants, **model_parameters(text)}
-
-    table = draws()
-    deck = spread_deck(RUN / "spread", parameters, table)
-    low, high = read_currents(model.run_ngspice(deck), SAMPLES)
-
-    command, text = simulate("lo", TRANSISTOR_SAMPLES, RUN / "lo")
+    command, text = simulate("model", 0, RUN / "model_tc", jobs, tcomp=1)
     commands.append(command)
-    transistor_sigma = transistor_sigmas(text)
-    command, _ = simulate("hi", TRANSISTOR_SAMPLES, RUN / "hi")
-    commands.append(command)
-    spreads = transistor_spreads(RUN / "hi" / "spec" / "values.csv")
+    parameters.update(model_parameters(text, tcomp=1))
 
-    model_spreads = spread_pct(high)
+    deck = spread_deck(RUN / "spread", parameters, draws(samples=samples))
+    currents = read_currents(model.run_ngspice(deck), samples)
+
+    command, text = simulate("lo", transistor_samples, RUN / "lo", jobs)
+    commands.append(command)
+    transistor_sigma = transistor_sigmas(text, transistor_samples)
+    command, _ = simulate("hi", transistor_samples, RUN / "hi", jobs)
+    commands.append(command)
+    spreads = transistor_spreads(RUN / "hi" / "spec" / "values.csv", transistor_samples)
+    command, text = simulate("lo", transistor_samples, RUN / "lo_tc", jobs, tcomp=1)
+    commands.append(command)
+    transistor_sigma_tc = transistor_sigmas(text, transistor_samples, tcomp=1)
+
+    model_spreads = spread_pct(currents[0, "high"])
     result = {
         "commands": commands,
-        "model_sigma": sigma_over_mean_pct(low),
+        "samples": samples,
+        "transistor_samples": transistor_samples,
+        "dvt": parameters["dvt"],
+        "n_x": parameters["n_x"],
+        "branch_sigma": parameters["sigma_tc"],
+        "model_sigma": sigma_over_mean_pct(currents[0, "low"]),
         "transistor_sigma": transistor_sigma,
-        "sigma_intervals": [sigma_interval(value, TRANSISTOR_SAMPLES) for value in transistor_sigma],
+        "sigma_intervals": [sigma_interval(value, transistor_samples) for value in transistor_sigma],
         "model_spread": float(model_spreads.mean()),
         "model_spread_max": float(model_spreads.max()),
         "model_over_limit": int(np.sum(model_spreads > 1.5)),
         "transistor_spread": float(np.mean(spreads)),
         "transistor_spread_max": float(np.max(spreads)),
         "spread_interval": mean_interval(spreads),
+        "model_sigma_tc": sigma_over_mean_pct(currents[1, "low"]),
+        "transistor_sigma_tc": transistor_sigma_tc,
+        "sigma_intervals_tc": [sigma_interval(value, transistor_samples) for value in transistor_sigma_tc],
     }
-    result["agreements"] = sum(
-        agreement(value, interval) == "yes"
-        for value, interval in zip([*result["model_sigma"], result["model_spread"]],
-                                   [*result["sigma_intervals"], result["spread_interval"]]))
+    result["agreements"] = count_agreements([*result["model_sigma"], result["model_spread"]],
+                                            [*result["sigma_intervals"], result["spread_interval"]])
+    result["agreements_tc"] = count_agreements(result["model_sigma_tc"], result["sigma_intervals_tc"])
     write_record(out, result)
     return result
 
@@ -293,19 +339,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m humbias.spread",
                                      description="Model Monte Carlo against the 30-sample transistor runs")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="model samples")
+    parser.add_argument("--transistor-samples", type=int, default=TRANSISTOR_SAMPLES)
+    parser.add_argument("--jobs", type=int, default=JOBS)
     options = parser.parse_args(argv)
+    if options.samples < 2 or options.transistor_samples < 2 or options.jobs < 1:
+        parser.error("samples need at least 2 of each, and jobs at least 1")
     try:
-        result = run(options.out)
+        result = run(options.out, options.samples, options.transistor_samples, options.jobs)
     except (SpreadError, model.ModelError, ValueError, OSError) as error:
         print(f"humbias.spread: {error}", file=sys.stderr)
         return 1
-    for index in range(model.OUTPUTS):
-        low, high = result["sigma_intervals"][index]
-        print(f"IOUT{index} sigma/mean: model {result['model_sigma'][index]:.3f}%, transistors "
-              f"{result['transistor_sigma'][index]:.3f}% ({low:.3f} to {high:.3f}%)")
+    for label, suffix in (("TCOMP = 0", ""), ("TCOMP = 1", "_tc")):
+        for index in range(model.OUTPUTS):
+            low, high = result[f"sigma_intervals{suffix}"][index]
+            print(f"{label}, IOUT{index} sigma/mean: model {result[f'model_sigma{suffix}'][index]:.3f}%, "
+                  f"transistors {result[f'transistor_sigma{suffix}'][index]:.3f}% ({low:.3f} to {high:.3f}%)")
     low, high = result["spread_interval"]
-    print(f"mean spread: model {result['model_spread']:.3f}%, transistors {result['transistor_spread']:.3f}% "
-          f"({low:.3f} to {high:.3f}%)")
+    print(f"TCOMP = 0, mean spread: model {result['model_spread']:.3f}%, transistors "
+          f"{result['transistor_spread']:.3f}% ({low:.3f} to {high:.3f}%)")
     print(f"wrote {options.out}")
     return 0
 
