@@ -1,11 +1,14 @@
-// Power-down and range decode of the two static pins of humbias.
+// Power-down, range and compensation decode of the three static pins of humbias.
 module humbias_ctrl (
   input  logic EN,
   input  logic RANGE,
+  input  logic TCOMP,
   output logic PD,
   output logic PD_B,
   output logic HI,
-  output logic HI_B
+  output logic HI_B,
+  output logic TC,
+  output logic TC_B
 );
 
   // POWER-DOWN
@@ -17,5 +20,10 @@ module humbias_ctrl (
   // cannot reach HI or HI_B while the block is powered down.
   assign HI   = EN & RANGE;
   assign HI_B = ~(EN & RANGE);
+
+  // TEMPERATURE COMPENSATION
+  // EN controls this AND too, for the same reason.
+  assign TC   = EN & TCOMP;
+  assign TC_B = ~(EN & TCOMP);
 
 endmodule
