@@ -10,7 +10,7 @@ COMMAND = "make ctrl-netlist"
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 SUBCKT = "humbias_ctrl"
-PORTS = ["VDD", "VSS", "EN", "RANGE", "PD", "PD_B", "HI", "HI_B"]
+PORTS = ["VDD", "VSS", "EN", "RANGE", "TCOMP", "PD", "PD_B", "HI", "HI_B", "TC", "TC_B"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 # Tap, fill and decap cells have no signal pins, so they are left out. Every
 # other cell, buffers and tie cells included, carries logic and is kept.

@@ -27,9 +27,10 @@ def test_committed_netlist_is_the_flows(kit_spice):
 
 def test_supplies_kit_pin_order_and_physical_cells(kit_spice):
     lines = ctrl_netlist.write(CASE, kit_spice).splitlines()
-    assert lines[1] == ".subckt humbias_ctrl VDD VSS EN RANGE PD PD_B HI HI_B"
+    assert lines[1] == ".subckt humbias_ctrl VDD VSS EN RANGE TCOMP PD PD_B HI HI_B TC TC_B"
     assert "x_0_ EN VSS VSS VDD VDD PD sky130_fd_sc_hd__inv_1" in lines
     assert "x_2_ EN RANGE VSS VSS VDD VDD HI_B sky130_fd_sc_hd__nand2_1" in lines
+    assert "x_5_ EN TCOMP VSS VSS VDD VDD TC_B sky130_fd_sc_hd__nand2_1" in lines
     assert "x_4_ VSS VSS VDD VDD net1 open__4__LO sky130_fd_sc_hd__conb_1" in lines
     assert not any("tapvpwrvgnd" in line or "decap" in line for line in lines)
     assert lines[-1] == ".ends"

@@ -3,13 +3,19 @@ module humbias_ctrl (EN,
     HI_B,
     PD,
     PD_B,
-    RANGE);
+    RANGE,
+    TC,
+    TCOMP,
+    TC_B);
  input EN;
  output HI;
  output HI_B;
  output PD;
  output PD_B;
  input RANGE;
+ output TC;
+ input TCOMP;
+ output TC_B;
 
  wire net1;
  wire net2;
@@ -27,4 +33,9 @@ module humbias_ctrl (EN,
     .Y(HI));
  sky130_fd_sc_hd__conb_1 _4_ (.HI(net1),
     .LO());
+ sky130_fd_sc_hd__nand2_1 _5_ (.A(EN),
+    .B(TCOMP),
+    .Y(TC_B));
+ sky130_fd_sc_hd__inv_1 _6_ (.A(TC_B),
+    .Y(TC));
 endmodule
