@@ -9,7 +9,8 @@ rpd_b VDD PD_B 10k
 rhi HI 0 10k
 rhi_b VDD HI_B 10k
 
-xdut VDD 0 G1 VBP VBC PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3 humbias_array
+* The output bank's gate line VBO is tied to VBP, as the compensation cell joins them with TCOMP = 0.
+xdut VDD 0 G1 VBP VBP VBC D3 PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3 humbias_array
 
 * START
 * No start-up cell here: the operating point is taken with both gate lines a little beyond their final

@@ -417,7 +417,13 @@ for {set r 0} {$r < $rows} {incr r} {
             continue
         }
         device p_${r}_$s {*}$seg $x $y
-        tap VBP $x [get p_${r}_$s top]
+        # The output groups take their gate line VBO on the lower gate strip, so that its lanes
+        # never share a height with those of VBP.
+        if {[string match {[AB]*} $group]} {
+            tap VBO $x [get p_${r}_$s bottom]
+        } else {
+            tap VBP $x [get p_${r}_$s top]
+        }
         if {$s % 2} {
             tap VDD [get p_${r}_$s left] $vdd
         } else {
@@ -435,6 +441,9 @@ foreach y [list [expr {$py0 - 1.82 - 0.85}] {*}[lmap r $ptaps {expr {[prow $r] +
 rect nwell [expr {$pring_left - 0.5}] [expr {$pring_bottom - 0.5}] [expr {$pring_right + 0.5}] [expr {$ptop + 0.5}]
 set rail(VDD) $pring_left
 
+# VBO leaves the array as a straight bus up to the top edge of the n-well.
+set edge(VBO) [expr {$ptop + 0.5}]
+
 # WIRING
 # Rails run to the left side of their guard ring. Other nets that have lanes at more than
 # one height get a metal3 bus at the nearest free 0.8 um track, and buses share a track
@@ -447,9 +456,10 @@ dict for {key xs} $lanes {
     foreach x $xs { dict lappend sums $net $x }
 }
 proc reach {net} {
-    global heights
+    global heights edge
     set ys [lsort -real [dict get $heights $net]]
-    return [list [expr {[lindex $ys 0] - 0.35}] [expr {[lindex $ys end] + 0.35}]]
+    set top [expr {[info exists edge($net)] ? $edge($net) : [lindex $ys end] + 0.35}]
+    return [list [expr {[lindex $ys 0] - 0.35}] $top]
 }
 proc clash {x net} {
     global taken
@@ -499,8 +509,8 @@ dict for {key xs} $lanes {
     dict lappend rows_at $y [list [lindex $xs 0] [lindex $xs end] $net]
 }
 dict for {net ys} $spans {
-    set ys [lsort -real $ys]
-    rect metal3 [expr {$bus($net) - 0.2}] [expr {[lindex $ys 0] - 0.35}] [expr {$bus($net) + 0.2}] [expr {[lindex $ys end] + 0.35}]
+    lassign [reach $net] y1 y2
+    rect metal3 [expr {$bus($net) - 0.2}] $y1 [expr {$bus($net) + 0.2}] $y2
 }
 
 # Two nets on one height must not overlap.
@@ -515,9 +525,10 @@ dict for {y segments} $rows_at {
 
 # LABELS
 proc label_net {net text} {
-    global bus spans lanes rail
+    global bus spans lanes rail edge
     if {[info exists bus($net)] && [dict exists $spans $net]} {
         set y [lindex [dict get $spans $net] 0]
+        if {[info exists edge($net)]} { set y [expr {$edge($net) - 0.1}] }
         box [grid [expr {$bus($net) - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$bus($net) + 0.1}]]um [grid [expr {$y + 0.1}]]um
         label $text c metal3
         return
@@ -536,8 +547,10 @@ box 0.4um 2um 0.8um 3um
 label VSS c metal1
 box [grid [expr {$pring_left - 0.2}]]um [grid [expr {$ptop - 5}]]um [grid [expr {$pring_left + 0.2}]]um [grid [expr {$ptop - 4}]]um
 label VDD c metal1
-foreach net {G1 VBP PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3} { label_net $net $net }
-foreach net {N1 N2 X D3 VBC} { label_net $net $net }
+foreach net {G1 VBP VBO VBC D3 PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3} { label_net $net $net }
+
+# PROBES
+foreach net {N1 N2 X} { label_net $net $net }
 
 select top cell
 puts "humbias_array: [llength [array names dev]] devices, [array size bus] buses, bbox [lmap v [box values] {expr {$v / 200.0}}] um"

@@ -10,6 +10,8 @@ C {devices/iopin.sym} -680 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -680 -340 0 0 {name=p3 lab=G1}
 C {devices/iopin.sym} -680 -310 0 0 {name=p4 lab=VBP}
 C {devices/iopin.sym} -680 -40 0 0 {name=p13 lab=VBC}
+C {devices/iopin.sym} -680 -10 0 0 {name=p14 lab=VBO}
+C {devices/iopin.sym} -680 20 0 0 {name=p15 lab=D3}
 C {devices/ipin.sym} -680 -280 0 0 {name=p5 lab=PD}
 C {devices/ipin.sym} -680 -250 0 0 {name=p6 lab=PD_B}
 C {devices/ipin.sym} -680 -220 0 0 {name=p7 lab=HI}
@@ -46,7 +48,7 @@ T {OUTPUT BANK} 480 -460 0 0 0.3 0.3 {}
 C {humbias_outbank.sym} 600 -260 0 0 {name=xoutbank}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 480 -370 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 480 -340 0 0 {name=l16 lab=VBP}
+C {devices/lab_pin.sym} 480 -340 0 0 {name=l16 lab=VBO}
 C {devices/lab_pin.sym} 480 -310 0 0 {name=l17 lab=VBC}
 C {devices/lab_pin.sym} 480 -280 0 0 {name=l18 lab=HI}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l19 lab=HI_B}

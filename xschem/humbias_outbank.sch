@@ -7,7 +7,7 @@ E {}
 T {PORTS} -800 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -780 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -780 -370 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -780 -340 0 0 {name=p3 lab=VBP}
+C {devices/ipin.sym} -780 -340 0 0 {name=p3 lab=VBO}
 C {devices/ipin.sym} -780 -310 0 0 {name=p4 lab=VBC}
 C {devices/ipin.sym} -780 -280 0 0 {name=p5 lab=HI}
 C {devices/ipin.sym} -780 -250 0 0 {name=p6 lab=HI_B}
@@ -92,7 +92,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -390 0 1 {name=l101 lab=VDD,A0_MID}
-C {devices/lab_pin.sym} 180 -360 0 0 {name=l102 lab=VBP}
+C {devices/lab_pin.sym} 180 -360 0 0 {name=l102 lab=VBO}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l103 lab=A0_MID,A0_CAS}
 C {devices/lab_pin.sym} 220 -360 0 1 {name=l104 lab=VDD}
 T {group A, one unit of two 2.63/20 segments
@@ -135,7 +135,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -390 0 1 {name=l109 lab=VDD*9,B0_MID[8:0]}
-C {devices/lab_pin.sym} 680 -360 0 0 {name=l110 lab=VBP}
+C {devices/lab_pin.sym} 680 -360 0 0 {name=l110 lab=VBO}
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l111 lab=B0_MID[8:0],B0_CAS[8:0]}
 C {devices/lab_pin.sym} 720 -360 0 1 {name=l112 lab=VDD}
 T {group B, nine units as in group A,
@@ -237,7 +237,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -390 0 1 {name=l201 lab=VDD,A1_MID}
-C {devices/lab_pin.sym} 1580 -360 0 0 {name=l202 lab=VBP}
+C {devices/lab_pin.sym} 1580 -360 0 0 {name=l202 lab=VBO}
 C {devices/lab_pin.sym} 1620 -330 0 1 {name=l203 lab=A1_MID,A1_CAS}
 C {devices/lab_pin.sym} 1620 -360 0 1 {name=l204 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -240 0 0 {name=MCA1
@@ -273,7 +273,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 -390 0 1 {name=l209 lab=VDD*9,B1_MID[8:0]}
-C {devices/lab_pin.sym} 2080 -360 0 0 {name=l210 lab=VBP}
+C {devices/lab_pin.sym} 2080 -360 0 0 {name=l210 lab=VBO}
 C {devices/lab_pin.sym} 2120 -330 0 1 {name=l211 lab=B1_MID[8:0],B1_CAS[8:0]}
 C {devices/lab_pin.sym} 2120 -360 0 1 {name=l212 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -240 0 0 {name=MCBS10
@@ -366,7 +366,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3020 -390 0 1 {name=l301 lab=VDD,A2_MID}
-C {devices/lab_pin.sym} 2980 -360 0 0 {name=l302 lab=VBP}
+C {devices/lab_pin.sym} 2980 -360 0 0 {name=l302 lab=VBO}
 C {devices/lab_pin.sym} 3020 -330 0 1 {name=l303 lab=A2_MID,A2_CAS}
 C {devices/lab_pin.sym} 3020 -360 0 1 {name=l304 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -240 0 0 {name=MCA2
@@ -402,7 +402,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 3520 -390 0 1 {name=l309 lab=VDD*9,B2_MID[8:0]}
-C {devices/lab_pin.sym} 3480 -360 0 0 {name=l310 lab=VBP}
+C {devices/lab_pin.sym} 3480 -360 0 0 {name=l310 lab=VBO}
 C {devices/lab_pin.sym} 3520 -330 0 1 {name=l311 lab=B2_MID[8:0],B2_CAS[8:0]}
 C {devices/lab_pin.sym} 3520 -360 0 1 {name=l312 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -240 0 0 {name=MCBS20
@@ -495,7 +495,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4420 -390 0 1 {name=l401 lab=VDD,A3_MID}
-C {devices/lab_pin.sym} 4380 -360 0 0 {name=l402 lab=VBP}
+C {devices/lab_pin.sym} 4380 -360 0 0 {name=l402 lab=VBO}
 C {devices/lab_pin.sym} 4420 -330 0 1 {name=l403 lab=A3_MID,A3_CAS}
 C {devices/lab_pin.sym} 4420 -360 0 1 {name=l404 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 -240 0 0 {name=MCA3
@@ -531,7 +531,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4920 -390 0 1 {name=l409 lab=VDD*9,B3_MID[8:0]}
-C {devices/lab_pin.sym} 4880 -360 0 0 {name=l410 lab=VBP}
+C {devices/lab_pin.sym} 4880 -360 0 0 {name=l410 lab=VBO}
 C {devices/lab_pin.sym} 4920 -330 0 1 {name=l411 lab=B3_MID[8:0],B3_CAS[8:0]}
 C {devices/lab_pin.sym} 4920 -360 0 1 {name=l412 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 -240 0 0 {name=MCBS30

@@ -17,9 +17,9 @@ T {VDD} -95 -146 0 0 0.2 0.2 {}
 B 5 -122.5 -112.5 -117.5 -107.5 {name=VSS dir=inout}
 L 7 -120 -110 -100 -110 {}
 T {VSS} -95 -116 0 0 0.2 0.2 {}
-B 5 -122.5 -82.5 -117.5 -77.5 {name=VBP dir=in}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=VBO dir=in}
 L 7 -120 -80 -100 -80 {}
-T {VBP} -95 -86 0 0 0.2 0.2 {}
+T {VBO} -95 -86 0 0 0.2 0.2 {}
 B 5 -122.5 -52.5 -117.5 -47.5 {name=VBC dir=in}
 L 7 -120 -50 -100 -50 {}
 T {VBC} -95 -56 0 0 0.2 0.2 {}
