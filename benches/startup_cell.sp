@@ -3,7 +3,7 @@ humbias_startup pull, clamp and supply current with its pins driven
 vsupply VDD 0 pwl(0 0 10u {vdd})
 vidd VDD vdd_startup 0
 
-xdut vdd_startup 0 G1 VBP VBC 0 VDD humbias_startup
+xdut vdd_startup 0 G1 VBP VBC 0 VDD S humbias_startup
 
 * CORE PINS
 * Core off until 300 us, then at its final point. VBC is fed through 100 kOhm, so that the

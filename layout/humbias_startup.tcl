@@ -22,7 +22,7 @@ set devices {
     MPUE   pfet_01v8  1     0.5   VDD   PD    FT     1
     MPI    pfet_01v8  1     1     VDD   BP    B      1
 }
-set ports {G1 VBP VBC PD PD_B}
+set ports {G1 VBP VBC PD PD_B S}
 
 set table [dict create]
 foreach {name model w l left gate right count} $devices {

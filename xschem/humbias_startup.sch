@@ -12,6 +12,7 @@ C {devices/iopin.sym} -380 -310 0 0 {name=p4 lab=VBP}
 C {devices/iopin.sym} -380 -220 0 0 {name=p7 lab=VBC}
 C {devices/iopin.sym} -380 -280 0 0 {name=p5 lab=PD}
 C {devices/iopin.sym} -380 -250 0 0 {name=p6 lab=PD_B}
+C {devices/opin.sym} -380 -190 0 0 {name=p8 lab=S}
 
 T {RELEASE COMPARATOR} -80 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -40 -380 0 0 {name=MPUE

@@ -7,10 +7,10 @@ template="name=xstartup"
 V {}
 S {}
 E {}
-L 4 -100 -115 100 -115 {}
-L 4 100 -115 100 115 {}
-L 4 100 115 -100 115 {}
-L 4 -100 115 -100 -115 {}
+L 4 -100 -145 100 -145 {}
+L 4 100 -145 100 145 {}
+L 4 100 145 -100 145 {}
+L 4 -100 145 -100 -145 {}
 B 5 -122.5 -92.5 -117.5 -87.5 {name=VDD dir=inout}
 L 7 -120 -90 -100 -90 {}
 T {VDD} -95 -96 0 0 0.2 0.2 {}
@@ -32,5 +32,8 @@ T {PD} -95 54 0 0 0.2 0.2 {}
 B 5 -122.5 87.5 -117.5 92.5 {name=PD_B dir=inout}
 L 7 -120 90 -100 90 {}
 T {PD_B} -95 84 0 0 0.2 0.2 {}
-T {@symname} -60 -135 0 0 0.25 0.25 {}
-T {@name} 30 95 0 0 0.25 0.25 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=S dir=out}
+L 7 -120 120 -100 120 {}
+T {S} -95 114 0 0 0.2 0.2 {}
+T {@symname} -60 -165 0 0 0.25 0.25 {}
+T {@name} 30 125 0 0 0.25 0.25 {}
