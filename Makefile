@@ -3,7 +3,7 @@ CORNER ?= tt
 TARGET ?= 20n
 CONFIG := signoff/humbias.toml
 
-CELLS := humbias_core humbias_mirror humbias_outbank humbias_array humbias_startup humbias
+CELLS := humbias_core humbias_mirror humbias_outbank humbias_array humbias_startup humbias_tcomp humbias
 LAYOUT_CELLS := humbias_array humbias_startup
 BENCHES := lo hi line swing startup supply function drift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 build/xschem/humbias_array.spice: xschem/humbias_core.sch xschem/humbias_mirror.sch xschem/humbias_outbank.sch
-build/xschem/humbias.spice: xschem/humbias_array.sch xschem/humbias_startup.sch xschem/humbias_core.sch xschem/humbias_mirror.sch xschem/humbias_outbank.sch
+build/xschem/humbias.spice: xschem/humbias_array.sch xschem/humbias_startup.sch xschem/humbias_tcomp.sch xschem/humbias_core.sch xschem/humbias_mirror.sch xschem/humbias_outbank.sch
 
 # LAYOUT
 # Each drawn cell has its script layout/CELL.tcl and its configuration signoff/CELL.toml.

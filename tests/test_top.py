@@ -6,6 +6,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "xschem" / "humbias.spice"
 REFERENCE = ROOT / "spice" / "humbias.spice"
+DIAG = ROOT / "benches" / "diag.sp"
 
 
 # xschem comments out the .subckt and .ends of the top cell (**.subckt), so both forms are read.
@@ -56,11 +57,23 @@ def test_schematic_top_matches_spice_top():
     assert not problems, "\n".join(problems)
 
 
-@pytest.mark.parametrize("cell", ["humbias_array", "humbias_startup"])
+@pytest.mark.parametrize("cell", ["humbias_array", "humbias_startup", "humbias_tcomp"])
 def test_schematic_netlist_holds_the_placed_cells(cell):
     assert NETLIST.exists(), f"{NETLIST} is missing: run make netlist first"
     ports, _ = top_level(NETLIST.read_text(), cell)
     assert ports == symbol_pins(ROOT / "xschem" / f"{cell}.sym")
+
+
+# The diagnostic bench places the blocks itself, on ground and with the start-up on a probed supply.
+def test_diagnostic_bench_places_the_top_level_blocks():
+    _, wanted = top_level(REFERENCE.read_text())
+    rename = {"0": "VSS", "VDD_STARTUP": "VDD"}
+    found = {}
+    for line in DIAG.read_text().upper().splitlines():
+        words = line.split()
+        if words and words[-1] in {cell for cell, _ in wanted.values()}:
+            found[words[0]] = (words[-1], tuple(rename.get(word, word) for word in words[1:-1]))
+    assert found == wanted
 
 
 # SYMBOLS
