@@ -3,7 +3,7 @@ humbias operating diagnostics, schematic only
 .include humbias_load.spice
 .include ../spice/humbias_ctrl.spice
 
-.param tramp=10u
+.param tramp=10u tcomp=0
 
 * STIMULUS
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
@@ -14,14 +14,17 @@ vrange rangesrc 0 0
 rsupply supply VDD 1
 ren ensrc EN 10k
 rrange rangesrc RANGE 10k
+etcomp tcompsrc 0 supply 0 {tcomp}
+rtcomp tcompsrc TCOMP 10k
 
 * TOP LEVEL
 * The blocks are placed here instead of through the harness, so that the start-up takes its supply
 * through a probe of its own (vstartup). Keep these lines in step with spice/humbias.spice.
-xctrl VDD 0 EN RANGE PD PD_B HI HI_B humbias_ctrl
-xarray VDD 0 G1 VBP VBC PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3 humbias_array
+xctrl VDD 0 EN RANGE TCOMP PD PD_B HI HI_B TC TC_B humbias_ctrl
+xarray VDD 0 G1 VBP VBO VBC D3 PD PD_B HI HI_B IOUT0 IOUT1 IOUT2 IOUT3 humbias_array
 vstartup VDD VDD_STARTUP 0
-xstartup VDD_STARTUP 0 G1 VBP VBC PD PD_B humbias_startup
+xstartup VDD_STARTUP 0 G1 VBP VBC PD PD_B S humbias_startup
+xtcomp VDD 0 VBP VBC D3 S TC TC_B VBO humbias_tcomp
 
 * RECEIVER LOADS
 vsense0 IOUT0 out0 0

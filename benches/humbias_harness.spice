@@ -6,12 +6,17 @@
 .include ../spice/humbias.spice
 
 * SUPPLY AND PINS
-* Each bench drives the nodes supply, ensrc and rangesrc.
+* Each bench drives the nodes supply, ensrc and rangesrc. TCOMP follows the supply when the
+* parameter tcomp is 1. Its default of 0 is overridden by a row's at or by --at tcomp=1, whose
+* .param signoff writes after the deck.
+.param tcomp=0
 rsupply supply VDD 1
 ren ensrc EN 10k
 rrange rangesrc RANGE 10k
+etcomp tcompsrc 0 supply 0 {tcomp}
+rtcomp tcompsrc TCOMP 10k
 
-xdut VDD 0 EN RANGE IOUT0 IOUT1 IOUT2 IOUT3 humbias
+xdut VDD 0 EN RANGE TCOMP IOUT0 IOUT1 IOUT2 IOUT3 humbias
 
 * RECEIVER LOADS
 vsense0 IOUT0 out0 0

@@ -367,7 +367,8 @@ def lo_stimulus():
 
 
 def wrapper_lines():
-    return [".subckt humbias VDD VSS EN RANGE IOUT0 IOUT1 IOUT2 IOUT3",
+    # The model has no compensated mode, so TCOMP ends at the wrapper.
+    return [".subckt humbias VDD VSS EN RANGE TCOMP IOUT0 IOUT1 IOUT2 IOUT3",
             instance_line("nmodel", ["VDD", "VSS", "EN", "RANGE", "IOUT0", "IOUT1", "IOUT2", "IOUT3"]),
             ".ends"]
 
@@ -435,6 +436,8 @@ def bench():
     supply = float(environment("SIGNOFF_VDD"))
     if not math.isclose(supply, SUPPLY_NOMINAL):
         raise ModelError(f"the model bench runs at {SUPPLY_NOMINAL} V, not {supply} V")
+    if float(os.environ.get("SIGNOFF_TCOMP", "0")) != 0:
+        raise ModelError("the model bench runs with TCOMP = 0 only")
     check_compiled()
     constants = model_constants(load_units())
 
