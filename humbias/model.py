@@ -528,8 +528,9 @@ def lo_stimulus():
 
 
 def wrapper_lines():
-    return [".subckt humbias VDD VSS EN RANGE IOUT0 IOUT1 IOUT2 IOUT3",
-            instance_line("nmodel", ["VDD", "VSS", "EN", "RANGE", "VSS", "IOUT0", "IOUT1", "IOUT2", "IOUT3"]),
+    ports = ["VDD", "VSS", "EN", "RANGE", "TCOMP", "IOUT0", "IOUT1", "IOUT2", "IOUT3"]
+    return [f".subckt humbias {' '.join(ports)}",
+            instance_line("nmodel", ports),
             ".ends"]
 
 
