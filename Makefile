@@ -114,7 +114,7 @@ build/model/humbias.osdi: model/humbias.va
 model: $(PACKAGES) netlist layout build/model/humbias.osdi
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/run
 
-# Runs the 30-sample lo and hi benches too, about half an hour on 3 cores. Not part of CI.
+# Runs the 30-sample lo bench, whose rows cover both TCOMP modes, and the hi bench too. Not part of CI.
 spread: $(PACKAGES) netlist layout build/model/humbias.osdi
 	$(PYTHON) -m humbias.spread --out doc/spread.md
 

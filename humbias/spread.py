@@ -30,6 +30,9 @@ SENSE_LINE = re.compile(rf"^\s*v(\d+)_(\d)#branch\s*=\s*({model.NUMBER})\s*$", r
 # operating points of the spread deck, as (TCOMP, RANGE)
 POINTS = ((0, "low"), (0, "high"), (1, "low"))
 POINT_LINE = re.compile(r"^tcomp (\d) range (low|high)$")
+# Rows with at = {tcomp = [1]} make every lo and model run of signoff/humbias.toml cover TCOMP = 1
+# as well, so one call gives both modes.
+TCOMP_HIGH = re.compile(r"\btcomp=1(?:\.0*)?(?=[\s,;:]|$)")
 
 
 class SpreadError(RuntimeError):
@@ -71,9 +74,9 @@ def sigma_over_mean_pct(currents):
 
 # TRANSISTOR RUNS
 
-def simulate(bench, samples, out, jobs=JOBS, tcomp=0):
+def simulate(bench, samples, out, jobs=JOBS):
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples),
-               *(["--at", f"tcomp={tcomp}"] if tcomp else []), "--out", str(out), "-j", str(jobs)]
+               "--out", str(out), "-j", str(jobs)]
     result = subprocess.run(command, capture_output=True, text=True)
     lines = result.stdout.rstrip().splitlines()
     # A missed row exits 1 after the whole report; its figures are still recorded
@@ -84,15 +87,15 @@ def simulate(bench, samples, out, jobs=JOBS, tcomp=0):
 
 
 def transistor_sigmas(text, count=TRANSISTOR_SAMPLES, tcomp=0):
-    """Each output's sigma/mean in percent from the lo_sigma_outN rows."""
+    """Each output's sigma/mean in percent from the lo_sigma_outN or lo_sigma_tcomp_outN rows."""
     rows = {row: detail for row, _, detail in records.row_lines(text)}
     sigmas = []
     for index in range(model.OUTPUTS):
-        detail = rows.get(f"lo_sigma_out{index}")
+        detail = rows.get(f"lo_sigma_tcomp_out{index}" if tcomp else f"lo_sigma_out{index}")
         match = re.match(rf"({model.NUMBER}) .*sigma/mean of (\d+) samples", detail or "")
         if not match:
-            raise SpreadError(f"no sigma/mean of output {index} in:\n{text}")
-        if ("tcomp=1" in detail) != bool(tcomp):
+            raise SpreadError(f"no sigma/mean of output {index} with TCOMP = {tcomp} in:\n{text}")
+        if bool(TCOMP_HIGH.search(detail)) != bool(tcomp):
             raise SpreadError(f"output {index} was not run with TCOMP = {tcomp}: {detail}")
         if int(match.group(2)) != count:
             raise SpreadError(f"output {index} has {match.group(2)} samples, expected {count}")
@@ -115,12 +118,11 @@ def transistor_spreads(values_csv, count=TRANSISTOR_SAMPLES):
 
 def model_parameters(text, tcomp=0):
     """i_sq, ls and g_out that the model bench printed at tt, and with TCOMP = 1 dvt and n_x."""
-    found = records.figure_lines(text, "model")
+    found = [(where, figures) for where, figures in records.figure_lines(text, "model")
+             if bool(TCOMP_HIGH.search(where)) == bool(tcomp)]
     if len(found) != 1:
-        raise SpreadError(f"expected one model run, found {len(found)}")
+        raise SpreadError(f"expected one model run with TCOMP = {tcomp}, found {len(found)}")
     where, figures = found[0]
-    if ("tcomp=1" in where) != bool(tcomp):
-        raise SpreadError(f"model run at {where} is not the run with TCOMP = {tcomp}")
     try:
         if tcomp:
             return {"dvt": float(figures["dvt_mv"]) * 1e-3, "n_x": float(figures["n_x"]),
@@ -231,10 +233,10 @@ def write_record(path, result):
         f"(numpy default_rng, seed {SEED}), one instance a sample with every output held at "
         f"{LOAD_VOLTAGE:g} V, in an operating point at {SUPPLY:g} V at low and at high range with TCOMP = 0 "
         f"and at low range with TCOMP = 1. Its I_SQ, LS and g_out are those that the model bench printed at "
-        f"{CORNER}, and its dVT ({1e3 * result['dvt']:.3f} mV) and n ({result['n_x']:.4g}) those that it printed "
-        f"at {CORNER} with TCOMP = 1. The transistor figures come from the {transistor_samples}-sample runs of "
-        f"the lo and hi benches on the extracted array, and of the lo bench with TCOMP = 1, and sigma/mean is "
-        f"the statistic that signoff computed for the lo_sigma rows. Each transistor figure carries its "
+        f"{CORNER}, and its dVT ({1e3 * result['dvt']:.3f} mV) and n ({result['n_x']:.4g}) those of its run "
+        f"with TCOMP = 1. The transistor figures come from the {transistor_samples}-sample runs of the lo and "
+        f"hi benches on the extracted array, whose lo run covers both modes, and sigma/mean is the statistic "
+        f"that signoff computed for the lo_sigma rows of each mode. Each transistor figure carries its "
         f"{100 * CONFIDENCE:.0f}% confidence interval, chi-square with {transistor_samples - 1} degrees of "
         f"freedom for sigma/mean and Student t for the mean spread. The model agrees where its figure falls "
         f"inside that interval.",
@@ -289,10 +291,7 @@ def run(out, samples=SAMPLES, transistor_samples=TRANSISTOR_SAMPLES, jobs=JOBS):
     command, text = simulate("model", 0, RUN / "model", jobs)
     commands.append(command)
     constants = model.model_constants(model.load_units())
-    parameters = {**constants, **model_parameters(text)}
-    command, text = simulate("model", 0, RUN / "model_tc", jobs, tcomp=1)
-    commands.append(command)
-    parameters.update(model_parameters(text, tcomp=1))
+    parameters = {**constants, **model_parameters(text), **model_parameters(text, tcomp=1)}
 
     deck = spread_deck(RUN / "spread", parameters, draws(samples=samples))
     currents = read_currents(model.run_ngspice(deck), samples)
@@ -300,12 +299,10 @@ def run(out, samples=SAMPLES, transistor_samples=TRANSISTOR_SAMPLES, jobs=JOBS):
     command, text = simulate("lo", transistor_samples, RUN / "lo", jobs)
     commands.append(command)
     transistor_sigma = transistor_sigmas(text, transistor_samples)
+    transistor_sigma_tc = transistor_sigmas(text, transistor_samples, tcomp=1)
     command, _ = simulate("hi", transistor_samples, RUN / "hi", jobs)
     commands.append(command)
     spreads = transistor_spreads(RUN / "hi" / "spec" / "values.csv", transistor_samples)
-    command, text = simulate("lo", transistor_samples, RUN / "lo_tc", jobs, tcomp=1)
-    commands.append(command)
-    transistor_sigma_tc = transistor_sigmas(text, transistor_samples, tcomp=1)
 
     model_spreads = spread_pct(currents[0, "high"])
     result = {

@@ -347,28 +347,39 @@ def test_draws_of_the_plain_mode_keep_their_values():
     assert np.array_equal(table[:, :5], plain)
 
 
-MODEL_RUN = ("model tt vdd=1.8 tcomp=1: i_sq_na=136, ls_pct_per_v=0.005, g_out_pct_per_v=-0.008, "
-             "dvt_mv=9.98, n_x=1.574, i_t_na=117.2, sigma_tc_pct=1.45, err_pct=0.5..0.6\n")
+MODEL_RUNS = ("model tt vdd=1.8: i_sq_na=136, ls_pct_per_v=0.005, g_out_pct_per_v=-0.008, err_pct=0.2\n"
+              "model tt tcomp=1 vdd=1.8: i_sq_na=136, ls_pct_per_v=0.005, g_out_pct_per_v=-0.008, "
+              "dvt_mv=9.98, n_x=1.574, i_t_na=117.2, sigma_tc_pct=1.45, err_pct=0.5..0.6\n")
 
 
-def test_branch_figures_come_from_the_run_with_tcomp_high():
-    figures = spread.model_parameters(MODEL_RUN, tcomp=1)
+def test_each_mode_takes_its_figures_from_its_own_model_run():
+    assert spread.model_parameters(MODEL_RUNS) == pytest.approx({"i_sq": 136e-9, "ls": 5e-5, "g_out": -8e-5})
+    figures = spread.model_parameters(MODEL_RUNS, tcomp=1)
     assert figures == pytest.approx({"dvt": 9.98e-3, "n_x": 1.574, "sigma_tc": 1.45})
-    with pytest.raises(spread.SpreadError):
-        spread.model_parameters(MODEL_RUN, tcomp=0)
-    with pytest.raises(spread.SpreadError):
-        spread.model_parameters(MODEL_RUN.replace(" tcomp=1", ""), tcomp=1)
-    with pytest.raises(spread.SpreadError):
-        spread.model_parameters(MODEL_RUN.replace("n_x=1.574, ", ""), tcomp=1)
+    assert spread.model_parameters(MODEL_RUNS.replace("tcomp=1 ", "tcomp=1.0 "), tcomp=1) == figures
 
 
-def test_transistor_sigmas_must_come_from_the_mode_asked_for():
-    rows = ROWS.replace("at tt,", "at tt tcomp=1,")
-    assert spread.transistor_sigmas(rows, tcomp=1) == pytest.approx([1.0, 2.0, 3.0, 4.0])
+@pytest.mark.parametrize("text", [MODEL_RUNS.splitlines()[0], MODEL_RUNS.replace(" tcomp=1", ""),
+                                  MODEL_RUNS.replace("n_x=1.574, ", ""), MODEL_RUNS.replace("tcomp=1 ", "tcomp=10 ")])
+def test_a_missing_or_doubled_run_with_tcomp_high_fails(text):
+    with pytest.raises(spread.SpreadError):
+        spread.model_parameters(text, tcomp=1)
+
+
+TCOMP_ROWS = ROWS.replace("Not a sign-off.\n", "") + "".join(
+    f"row lo_sigma_tcomp_out{index}, met: 0.02{index} (at most 0.04) at tt tcomp=1, sigma/mean of 30 samples\n"
+    for index in range(4)) + "Not a sign-off.\n"
+
+
+def test_transistor_sigmas_of_each_mode_come_from_its_own_rows():
+    assert spread.transistor_sigmas(TCOMP_ROWS) == pytest.approx([1.0, 2.0, 3.0, 4.0])
+    assert spread.transistor_sigmas(TCOMP_ROWS, tcomp=1) == pytest.approx([2.0, 2.1, 2.2, 2.3])
     with pytest.raises(spread.SpreadError):
         spread.transistor_sigmas(ROWS, tcomp=1)
     with pytest.raises(spread.SpreadError):
-        spread.transistor_sigmas(rows)
+        spread.transistor_sigmas(TCOMP_ROWS.replace("at tt tcomp=1,", "at tt,"), tcomp=1)
+    with pytest.raises(spread.SpreadError):
+        spread.transistor_sigmas(TCOMP_ROWS.replace("at tt,", "at tt tcomp=1,"))
 
 
 # THE COMPILED MODEL

@@ -106,7 +106,7 @@ make test               # the control flow and the compiled model, then sizing, 
 | `make flow` | runs the kit's OpenROAD flow on the control logic and prints its slacks and violations |
 | `make ctrl-netlist` | rewrites spice/humbias_ctrl.spice from the flow's final netlist |
 | `make model` | compiles the Verilog-A model and runs its bench at tt, which prints the model's parameters and its agreement with the transistors |
-| `make spread` | runs the model over 2000 fixed-seed mismatch samples and compares it with the 30-sample transistor runs (doc/spread.md, about half an hour) |
+| `make spread` | runs the model over 2000 fixed-seed mismatch samples and compares it with the 30-sample transistor runs, with TCOMP = 0 and with TCOMP = 1 (doc/spread.md) |
 | `make plots` | installs matplotlib (requirements-plots.txt), reruns the plot benches and redraws doc/plot_*.png (about 40 minutes) |
 | `make mc` | the 30-sample mismatch benches alone |
 | `make size TARGET=20n` | resizes the core and rewrites design/humbias_units.toml |

@@ -149,7 +149,19 @@ e_core = sqrt((S_dVth12 s12)^2 + (S_dVth34 s34)^2 + s_k1^2 + s_k2^2) x z_core   
 e_k    = s_unit x z_k / sqrt(N_k)                                                one draw an output
 ```
 
-N_k is 1 at low range and 10 at high range. EN and RANGE act through smooth steps, and the outputs follow the supply with a first-order lag of time constant tau0. The sensitivities and sigmas are those of the sizing tool (design/humbias_units.toml). I_SQ is n beta phit^2 / 2 of one NMOS unit, with beta from its peak transconductance in triode at VDS = phit/2, and r_core is the sizing tool's ratio of the core's I_SQ to that one at tt (1.638).
+With TCOMP = 1 the outputs mirror the VBPT diode of the compensated branch instead.
+
+```
+i_R    = N_RP (I_REF / 12) / N_RN                     replica unit current, N_RP mirror units into N_RN core units
+i_x    = i_R (S_X / S_u) exp(dVT / (n phi_t))         one X unit, gate on the replica
+I_T    = N_X i_x - n_B I_REF / 12                     VBPT diode current, blend subtracted
+I_OUTk = I_T / N_T x N_k(RANGE) x (1 + LS (VDD - 1.8)) x (1 + g_out (V_OUTk - V_nom)) x (1 + e_core + e_tc + e_k) x EN
+e_tc   = sqrt((w_X s_RP)^2 + (w_X sqrt(s_VT,RN^2 + s_VT,X^2) / (n phi_t))^2 + (w_B s_B)^2) x z_tc    one draw a sample, shared
+w_X    = N_X i_x / I_T,  w_B = n_B (I_REF / 12) / I_T
+e_k    = s_unit,T x z_k / sqrt(N_k)                                                              output unit against the N_T diode units
+```
+
+N_k is 1 at low range and 10 at high range. EN, RANGE and TCOMP act through smooth steps, and the outputs follow the supply with a first-order lag of time constant tau0. The counts N_RP, N_RN, N_X, n_B and N_T and the ratio S_X / S_u are read from the schematic of humbias_tcomp (7, 3, 6, 4 and 6, and 0.551 for X of 11.34/8 against the core unit of 11.34/4.41). Because the blend subtracts, the errors of the replica and of X grow by w_X (1.68 at tt) and the blend's by w_B (0.68). The sigmas of the branch are those of the kit's threshold mismatch over each group's gate area, with the mirror unit's gm/ID for the PMOS groups. With TCOMP = 1 the supply also carries the replica's and X's currents. The sensitivities and sigmas are those of the sizing tool (design/humbias_units.toml). I_SQ is n beta phit^2 / 2 of one NMOS unit, with beta from its peak transconductance in triode at VDS = phit/2, and r_core is the sizing tool's ratio of the core's I_SQ to that one at tt (1.638).
 
 The model bench (`make model` at tt, and every corner in the sign-off run) takes I_SQ and n at the corner from a run of one NMOS unit, never from the array, and fits LS and g_out from one output unit and its cascode. It then runs the model and the whole extracted circuit in the low-range bench's conditions. `make model` printed at tt:
 
@@ -164,9 +176,20 @@ The model bench (`make model` at tt, and every corner in the sign-off run) takes
 | g_out | -0.0077 %/V |
 | Each output, model and transistors | 20.003 and 20.046 nA (0.21%) |
 
-Over the five corners of the sign-off run the model is within 0.85% of the transistors (limit 5%), as the electrical characteristics give. Its mismatch agrees with the transistors' on all five figures of doc/spread.md (`make spread`, 2000 model samples against 30 transistor samples at tt). The defaults in model/humbias.va are the tt figures above for I_SQ, r_core, if2, LS and g_out, and the draws are 0, so an instance with no parameters is the nominal part at tt.
+With TCOMP = 1 the bench also takes dVT and n from a run of one X unit beside one core unit, both at M1's drain voltage from the sizing tool's core run (0.252 V), with the gate swept through weak inversion. n is the core unit's slope at the replica's unit current, and dVT is the value that gives X's current per square over the core unit's at that current. The same bench at tt with TCOMP = 1 (`signoff sim signoff/humbias.toml model --corner tt`, whose rows run both modes) printed:
 
-To use the model in ngspice, load the compiled file with `pre_osdi` in a .control block of the netlist (a relative path is taken from the netlist's folder) or with `osdi` in .spiceinit. Then give it a model card (`.model humbias_va humbias`) and place it with an N instance whose nodes follow the port order above. For another corner set i_sq from a run of one NMOS unit there. For mismatch set the instance parameters z_core and z0 to z3 to standard normal draws, one z_core a sample and one z_k an output.
+| Parameter | Value |
+|---|---|
+| dVT | 9.98 mV |
+| n | 1.574 |
+| i_x of one X unit | 32.9 nA |
+| I_T | 117.2 nA |
+| One sigma of e_tc | 1.45% |
+| Each output, model and transistors | 19.540 and 19.572 nA (0.16%) |
+
+Over the five corners of the sign-off run the model is within 0.85% of the transistors (limit 5%), as the electrical characteristics give. With TCOMP = 1, `signoff sim signoff/humbias.toml model` at each of the five corners, with humbias_tcomp simulated from its schematic, put it within 0.80% (ss). dVT ran from 9.55 mV (sf_hot) to 10.29 mV (fs_cold) over the five corners. Its mismatch agrees with the transistors' on all five figures of doc/spread.md (`make spread`, 2000 model samples against 30 transistor samples at tt). The defaults in model/humbias.va are the tt figures above for I_SQ, r_core, if2, LS, g_out, dVT and n, and the draws are 0, so an instance with no parameters is the nominal part at tt.
+
+To use the model in ngspice, load the compiled file with `pre_osdi` in a .control block of the netlist (a relative path is taken from the netlist's folder) or with `osdi` in .spiceinit. Then give it a model card (`.model humbias_va humbias`) and place it with an N instance whose nodes follow the port order above. For another corner set i_sq from a run of one NMOS unit there, and for TCOMP = 1 also dvt and n_x from the run of one X unit beside it. For mismatch set the instance parameters z_core, z_tc and z0 to z3 to standard normal draws, one z_core and one z_tc a sample and one z_k an output.
 
 The model's line term is fitted from one output unit with its bias held, so it leaves out the core's own supply dependence: 0.0052 %/V against 0.19 to 0.41 %/V of the transistors, under 0.15% over the whole supply range. Its start-up is a single lag, without the injector's peak.
 
