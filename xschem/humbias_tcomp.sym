@@ -26,13 +26,13 @@ T {VBC} -95 -36 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=D3 dir=inout}
 L 7 -120 0 -100 0 {}
 T {D3} -95 -6 0 0 0.2 0.2 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=S dir=inout}
+B 5 -122.5 27.5 -117.5 32.5 {name=S dir=in}
 L 7 -120 30 -100 30 {}
 T {S} -95 24 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=TC dir=inout}
+B 5 -122.5 57.5 -117.5 62.5 {name=TC dir=in}
 L 7 -120 60 -100 60 {}
 T {TC} -95 54 0 0 0.2 0.2 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=TC_B dir=inout}
+B 5 -122.5 87.5 -117.5 92.5 {name=TC_B dir=in}
 L 7 -120 90 -100 90 {}
 T {TC_B} -95 84 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=VBO dir=inout}
