@@ -31,7 +31,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 -390 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -60 -360 0 0 {name=l2 lab=VBP}
+C {devices/lab_pin.sym} -60 -360 0 0 {name=l2 lab=VBPR}
 C {devices/lab_pin.sym} -20 -330 0 1 {name=l3 lab=RMID[6:0]}
 C {devices/lab_pin.sym} -20 -360 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -40 -280 0 0 {name=MRB[6:0]
@@ -49,7 +49,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 -310 0 1 {name=l5 lab=RMID[6:0]}
-C {devices/lab_pin.sym} -60 -280 0 0 {name=l6 lab=VBP}
+C {devices/lab_pin.sym} -60 -280 0 0 {name=l6 lab=VBPR}
 C {devices/lab_pin.sym} -20 -250 0 1 {name=l7 lab=RP}
 C {devices/lab_pin.sym} -20 -280 0 1 {name=l8 lab=VDD}
 T {7 mirror units (140 nA) into 3 core units,
@@ -287,7 +287,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1360 -390 0 1 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 1320 -360 0 0 {name=l54 lab=VBP}
+C {devices/lab_pin.sym} 1320 -360 0 0 {name=l54 lab=VBPR}
 C {devices/lab_pin.sym} 1360 -330 0 1 {name=l55 lab=BMID[6:0]}
 C {devices/lab_pin.sym} 1360 -360 0 1 {name=l56 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -280 0 0 {name=MBB[6:0]
@@ -305,7 +305,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1360 -310 0 1 {name=l57 lab=BMID[6:0]}
-C {devices/lab_pin.sym} 1320 -280 0 0 {name=l58 lab=VBP}
+C {devices/lab_pin.sym} 1320 -280 0 0 {name=l58 lab=VBPR}
 C {devices/lab_pin.sym} 1360 -250 0 1 {name=l59 lab=PB}
 C {devices/lab_pin.sym} 1360 -280 0 1 {name=l60 lab=VDD}
 T {7 mirror units of I_REF / 12 subtracted from I_X. The count
@@ -537,3 +537,62 @@ C {devices/lab_pin.sym} 2020 420 0 0 {name=l106 lab=SEL_B}
 C {devices/lab_pin.sym} 2060 450 0 1 {name=l107 lab=VBO}
 C {devices/lab_pin.sym} 2060 420 0 1 {name=l108 lab=VDD}
 T {VBO to VBPT with SEL high} 2160 310 0 0 0.2 0.2 {}
+
+T {FEED LINE} 2000 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 -360 0 0 {name=MGRN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2060 -390 0 1 {name=l109 lab=VBPR}
+C {devices/lab_pin.sym} 2020 -360 0 0 {name=l110 lab=TC}
+C {devices/lab_pin.sym} 2060 -330 0 1 {name=l111 lab=VBP}
+C {devices/lab_pin.sym} 2060 -360 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -260 0 0 {name=MGRP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2060 -290 0 1 {name=l113 lab=VBP}
+C {devices/lab_pin.sym} 2020 -260 0 0 {name=l114 lab=TC_B}
+C {devices/lab_pin.sym} 2060 -230 0 1 {name=l115 lab=VBPR}
+C {devices/lab_pin.sym} 2060 -260 0 1 {name=l116 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -160 0 0 {name=MPR
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2060 -190 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 2020 -160 0 0 {name=l118 lab=TC}
+C {devices/lab_pin.sym} 2060 -130 0 1 {name=l119 lab=VBPR}
+C {devices/lab_pin.sym} 2060 -160 0 1 {name=l120 lab=VDD}
+T {The replica feed and the blend take VBP through their own gate line, joined with
+TC high and parked at VDD with TC low. Their 14 units on VBP itself slowed the
+start-up of TCOMP = 0 by 17 to 19 us at 1.62 V.} 2160 -390 0 0 0.2 0.2 {}

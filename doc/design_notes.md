@@ -211,3 +211,7 @@ At fs_cold, 1.98 V, high range, 10 us ramp, the outputs in TCOMP = 1 peaked at 1
 
 - Joining VBPT to VBP while S is high removed the peak, but the 6 diode units of VBPT then shared the injector's hold current with the core's diode, VBP sat higher during the hold, and t5 at ss, low range, grew from 159 to 184 us.
 - The fix is a switch (MBS, on S) that cuts the blend while S is high, so VBPT forms from X alone, and an X of shorter units (11.34/8) with about a sixth of the gate area. t5 at ss is 138 us (low range) and 128 us (high range), and the peak at fs_cold is 134% (schematic runs).
+
+## The branch's gates slowed the start-up of TCOMP = 0
+
+With the replica feed and the blend (7 units each) on VBP, the start-up of TCOMP = 0 took 17 to 19 us longer at 1.62 V, because the injector and then the core's diode had 14 more mirror gates to move (schematic runs of the startup bench: t5 of 152.5 us at ss and 158.2 us at sf_hot, low range, against the project's 150 us). Both groups now take VBP through a gate line of their own, VBPR, which a transmission gate joins to VBP with TC high and a PMOS parks at VDD with TC low. t5 came back to 135.9 and 139.3 us on the schematic, and to 130.4 us at tt on the extracted array and start-up (`signoff sim signoff/humbias.toml startup --corner tt`).
