@@ -90,6 +90,14 @@ crossings: netlist layout
 tcomp-candidates: $(PACKAGES) netlist layout
 	$(PYTHON) -m humbias.tcomp_candidates --out doc/tcomp_candidates.md $(if $(JOBS),-j $(JOBS))
 
+# Not run in CI either: the crossings, the total inaccuracy of both modes and hi_spread with TCOMP = 1,
+# about 45 minutes on 4 cores.
+.PHONY: tcomp-records
+
+tcomp-records: $(PACKAGES) build/requirements-plots.stamp netlist layout
+	$(PYTHON) benches/records.py crossings-tcomp --out doc/crossings_tcomp.md
+	$(PYTHON) -m humbias.accuracy --out doc/accuracy.md --plot doc/plot_drift.png -j 4
+
 # PLOTS
 # Not run in CI. Takes about 40 minutes on 2 cores, most of it the 30 samples.
 .PHONY: plots

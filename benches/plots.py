@@ -150,6 +150,26 @@ def mismatch_plot(samples, path):
     save(figure, path)
 
 
+# DRIFT OF BOTH MODES
+# Drawn from the runs of humbias.accuracy (make tcomp-records), which hold every point of the curves.
+
+def drift_plot(curves, figures, path):
+    colours = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
+    figure, axes = pyplot().subplots(figsize=(6, 3.5))
+    for (mode, corner), points in sorted(curves.items()):
+        if corner not in colours:
+            raise ValueError(f"no colour for corner {corner}")
+        drift = figures[mode]["drift"][corner]
+        axes.plot([temp for temp, _ in points], [current for _, current in points], marker="o" if mode else "s",
+                  markersize=4, color=colours[corner], linestyle="-" if mode else "--",
+                  label=f"{corner}, TCOMP = {mode} ({drift:+.1f}%)")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Output current, RANGE = 0 (nA)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots.py")
     parser.add_argument("--out", required=True, type=pathlib.Path)

@@ -60,3 +60,34 @@ def test_diagnostic_rows_do_not_follow_the_printed_order():
 def test_missing_repeated_or_garbled_diag_runs_fail(change):
     with pytest.raises(ValueError):
         records.diagnostic_rows(change(DIAG))
+
+
+# CROSSINGS WITH TCOMP = 1
+TCOMP = (ROOT / "tests" / "cases" / "records_tcomp_output.txt").read_text()
+TCOMP_ROWS = ["lo_current_tcomp", "line_sensitivity_tcomp", "startup_tcomp", "startup_peak_tcomp",
+              "startup_time_tcomp", "function_tcomp_tt", "function_tcomp"]
+
+
+def test_tcomp_rows_are_those_of_the_crossing_benches_without_samples():
+    assert records.tcomp_rows() == TCOMP_ROWS
+
+
+def test_tcomp_verdicts_keep_only_the_tcomp_rows_and_the_misses():
+    found = records.tcomp_verdicts(TCOMP, TCOMP_ROWS)
+    assert [row for row, _, _ in found] == TCOMP_ROWS
+    assert [(row, verdict) for row, verdict, _ in found if verdict.startswith("missed")] == [
+        ("startup_time_tcomp", "missed on the schematic")]
+    assert found[4][2].startswith("163.5565 us (at most 150) at ss_hot_high range_hi=0 tcomp=1.0 tramp=10u vdd=1.62")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("row function_tcomp,")),
+    lambda text: text.replace("function_tcomp_tt, met on the schematic: 2.88185 % (at most 10) at ss_hot_high range_hi=1 tcomp=1.0",
+                              "function_tcomp_tt, met on the schematic: 2.88185 % (at most 10) at ss_hot_high range_hi=1 tcomp=0.0"),
+    lambda text: text.replace("tcomp=1.0 tramp=10u vdd=1.62; 16", "tcomp=10 tramp=10u vdd=1.62; 16"),
+    lambda text: text + "row startup_tcomp, met on the schematic: 0.01 % (at most 5) at ss_hot_high tcomp=1.0\n",
+    lambda text: text.replace("row line_sensitivity_tcomp, met", "row line_sensitivity_tcomp met"),
+])
+def test_missing_repeated_or_other_mode_tcomp_rows_fail(change):
+    with pytest.raises(ValueError):
+        records.tcomp_verdicts(change(TCOMP), TCOMP_ROWS)

@@ -113,6 +113,7 @@ make test               # the control flow and the compiled model, then sizing, 
 | `make kit` | repeats the PDK characterisation |
 | `make diag`, `make crossings` | rewrite doc/diagnostics.md and doc/crossings.md |
 | `make tcomp-candidates` | measures the candidates for the PTAT-compensated mode's device X beside the running core and rewrites doc/tcomp_candidates.md (about 20 minutes on 3 cores) |
+| `make tcomp-records` | runs the TCOMP = 1 benches at the seven crossings, the low-range grid of both modes over the locked corners, temperature and supply ends, and hi_spread over 30 samples with TCOMP = 1, and rewrites doc/crossings_tcomp.md, doc/accuracy.md and doc/plot_drift.png (about 45 minutes on 4 cores) |
 | `make layout-png` | redraws doc/humbias_array.png and doc/humbias_startup.png |
 
 ## Views
