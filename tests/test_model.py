@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 
@@ -193,9 +194,17 @@ def test_the_drawn_replica_runs_near_m1_unit_current():
 def test_branch_units_that_do_not_pair_or_change_flavour_fail(tmp_path, monkeypatch):
     text = model.BRANCH.read_text()
     units = model.load_units()
-    for old, new in (("name=MBB[3:0]", "name=MBB[2:0]"), ("name=MX[5:0]\nW=11.34\nL=8\nnf=1\nmult=1",
-                                                          "name=MX[5:0]\nW=11.34\nL=8\nnf=1\nmult=1\nmodel=nfet_01v8_lvt"),
-                     ("name=MTA[5:0]\nW=2.63", "name=MTA[5:0]\nW=2.5")):
+
+    def bus(name):
+        found = re.search(r"name=" + name + r"\[(\d+):0\]", text)
+        assert found, name
+        return found.group(0), int(found.group(1))
+
+    blend, top = bus("MBB")
+    x_unit = bus("MX")[0] + "\nW=11.34\nL=8\nnf=1\nmult=1"
+    diode = bus("MTA")[0] + "\nW=2.63"
+    for old, new in ((blend, f"name=MBB[{top - 1}:0]"), (x_unit, x_unit + "\nmodel=nfet_01v8_lvt"),
+                     (diode, diode.replace("W=2.63", "W=2.5"))):
         assert old in text
         changed = tmp_path / "humbias_tcomp.sch"
         changed.write_text(text.replace(old, new))
