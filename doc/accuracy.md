@@ -11,14 +11,14 @@ Drift is the change from 0 to 70 C at each corner's own supply, the largest of t
 | Figure | TCOMP = 0 | TCOMP = 1 |
 |---|---|---|
 | Output at tt, 27 C, 1.8 V (nA, mean of the four) | 20.046 | 19.555 |
-| Total inaccuracy | +7.80% (ff, 70 C, 1.98 V) | -0.75% (ss, 70 C, 1.62 V) |
+| Total inaccuracy | +7.80% (ff, 70 C, 1.98 V) | -0.76% (ss, 70 C, 1.62 V) |
 | Drift over 0 to 70 C, tt at 1.8 V | +12.16% | -0.24% |
-| Drift over 0 to 70 C, ss at 1.62 V | +12.23% | -0.19% |
+| Drift over 0 to 70 C, ss at 1.62 V | +12.24% | -0.20% |
 | Drift over 0 to 70 C, ff at 1.98 V | +12.09% | -0.26% |
 | Drift over 0 to 70 C, sf_hot at 1.98 V | +12.03% | -0.15% |
 | Drift over 0 to 70 C, fs_cold at 1.98 V | +12.27% | -0.32% |
 
-The mode pays: TCOMP = 1 divides the total inaccuracy by 10.4, from 7.80% to 0.75%.
+The mode pays: TCOMP = 1 divides the total inaccuracy by 10.3, from 7.80% to 0.76%.
 
 ![Output current against temperature](plot_drift.png)
 
@@ -30,7 +30,7 @@ The spread among the four outputs within each sample (row hi_spread, at most 1.5
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| hi_spread | met on the schematic | 0.494423 % (at most 1.5) at tt tcomp=1.0 sample 7; 30 values from 0.10297 to 0.49442 |
+| hi_spread | met on the schematic | 0.494409 % (at most 1.5) at tt tcomp=1.0 sample 7; 30 values from 0.10299 to 0.49441 |
 
 ## Every point
 
@@ -38,21 +38,21 @@ The spread among the four outputs within each sample (row hi_spread, at most 1.5
 |---|---|---|---|---|---|---|
 | tt | 0 | 1.62 | 19.078 | -4.83% | 19.538 | -0.09% |
 | tt | 0 | 1.98 | 19.096 | -4.74% | 19.572 | +0.09% |
-| tt | 27 | 1.62 | 20.037 | -0.04% | 19.539 | -0.08% |
+| tt | 27 | 1.62 | 20.037 | -0.04% | 19.538 | -0.09% |
 | tt | 27 | 1.98 | 20.054 | +0.04% | 19.570 | +0.08% |
 | tt | 70 | 1.62 | 21.399 | +6.75% | 19.496 | -0.30% |
 | tt | 70 | 1.98 | 21.416 | +6.83% | 19.524 | -0.16% |
-| ss | 0 | 1.62 | 18.890 | -5.77% | 19.445 | -0.56% |
+| ss | 0 | 1.62 | 18.891 | -5.76% | 19.445 | -0.56% |
 | ss | 0 | 1.98 | 18.909 | -5.67% | 19.480 | -0.38% |
 | ss | 27 | 1.62 | 19.845 | -1.00% | 19.448 | -0.55% |
 | ss | 27 | 1.98 | 19.863 | -0.91% | 19.480 | -0.38% |
-| ss | 70 | 1.62 | 21.201 | +5.76% | 19.408 | -0.75% |
-| ss | 70 | 1.98 | 21.220 | +5.86% | 19.437 | -0.60% |
+| ss | 70 | 1.62 | 21.203 | +5.77% | 19.407 | -0.76% |
+| ss | 70 | 1.98 | 21.220 | +5.86% | 19.436 | -0.61% |
 | ff | 0 | 1.62 | 19.263 | -3.91% | 19.627 | +0.37% |
 | ff | 0 | 1.98 | 19.280 | -3.82% | 19.661 | +0.54% |
 | ff | 27 | 1.62 | 20.226 | +0.90% | 19.625 | +0.36% |
-| ff | 27 | 1.98 | 20.243 | +0.98% | 19.657 | +0.52% |
-| ff | 70 | 1.62 | 21.593 | +7.72% | 19.582 | +0.14% |
+| ff | 27 | 1.98 | 20.242 | +0.98% | 19.657 | +0.52% |
+| ff | 70 | 1.62 | 21.594 | +7.72% | 19.582 | +0.14% |
 | ff | 70 | 1.98 | 21.610 | +7.80% | 19.610 | +0.28% |
 | sf_hot | 0 | 1.62 | 19.175 | -4.35% | 19.445 | -0.56% |
 | sf_hot | 0 | 1.98 | 19.193 | -4.26% | 19.480 | -0.38% |
@@ -62,15 +62,15 @@ The spread among the four outputs within each sample (row hi_spread, at most 1.5
 | sf_hot | 70 | 1.98 | 21.502 | +7.26% | 19.450 | -0.54% |
 | fs_cold | 0 | 1.62 | 18.971 | -5.36% | 19.619 | +0.33% |
 | fs_cold | 0 | 1.98 | 18.989 | -5.27% | 19.653 | +0.50% |
-| fs_cold | 27 | 1.62 | 19.933 | -0.56% | 19.615 | +0.31% |
+| fs_cold | 27 | 1.62 | 19.934 | -0.56% | 19.615 | +0.31% |
 | fs_cold | 27 | 1.98 | 19.951 | -0.47% | 19.646 | +0.47% |
-| fs_cold | 70 | 1.62 | 21.302 | +6.27% | 19.563 | +0.04% |
+| fs_cold | 70 | 1.62 | 21.303 | +6.27% | 19.563 | +0.04% |
 | fs_cold | 70 | 1.98 | 21.319 | +6.35% | 19.591 | +0.18% |
 | tt | 27 | 1.8 | 20.046 | +0.00% | 19.555 | +0.00% |
 
 ## Runs
 
-The calls below ran one after another on 4 cores, 24.6 minutes wall time, on the work tree at 848d933 (git rev-parse, dirty if a file outside doc/ differed).
+The calls below ran one after another on 4 cores, 27.3 minutes wall time, on the work tree at 74871df (git rev-parse, dirty if a file outside doc/ differed).
 
 - `signoff sim signoff/humbias.toml lo --corner tt,ss,ff,sf_hot,fs_cold --samples 0 --out build/tcomp_records/ends -j 4 --at temp=0,27,70 --at vdd=1.62,1.98 --at tcomp=0,1`
 - `signoff sim signoff/humbias.toml lo --corner tt --samples 0 --out build/tcomp_records/own -j 4 --at temp=0,10,20,27,40,50,60,70 --at tcomp=0,1`

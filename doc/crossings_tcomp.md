@@ -6,7 +6,7 @@ The lo, line, startup and function benches were run with TCOMP = 1 at the seven 
 
 The 1 ms ramp of startup_tcomp is left out, and so are the 100 us ramps that the start-up rows of TCOMP = 0 add. With every ramp the four benches took 65 CPU-minutes at ss_hot_high alone (`signoff sim benches/records.toml lo line startup function --corner ss_hot_high --samples 0 --at tcomp=1 -j 4`), 11 minutes for each 1 ms ramp and 5 to 11 for each 100 us one against under 2 for a 10 us ramp, so the seven crossings would take about 8 CPU-hours. In that run the 1 ms ramps settled to within 0.001% at 200 us, and at every crossing of TCOMP = 0 the startup row was worst with the 10 us ramp.
 
-The 14 calls ran 2 at a time on 2 cores each, 19.1 minutes wall time, on the work tree at 848d933 (git rev-parse, dirty if a file outside doc/ differed).
+The 14 calls ran 2 at a time on 2 cores each, 22.8 minutes wall time, on the work tree at 74871df (git rev-parse, dirty if a file outside doc/ differed).
 
 ## ss_hot_high
 
@@ -15,13 +15,13 @@ The 14 calls ran 2 at a time on 2 cores each, 19.1 minutes wall time, on the wor
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current_tcomp | met on the schematic | 19.4365 nA (at least 12, at most 28) at ss_hot_high tcomp=1.0; 3 values from 19.436 to 19.437 |
-| line_sensitivity_tcomp | met on the schematic | 0.420287 %/V (at most 2) at ss_hot_high range_hi=0 tcomp=1.0; 6 values from 0.36727 to 0.42029 |
-| startup_tcomp | met on the schematic | 0.01095876 % (at most 5) at ss_hot_high range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.0066929 to 0.010959 |
-| startup_peak_tcomp | met on the schematic | 107.5876 % (at most 150) at ss_hot_high range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 13 values from 100 to 107.59 |
-| startup_time_tcomp | missed on the schematic | 163.5565 us (at most 150) at ss_hot_high range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 48.47 to 163.56, 8 outside |
-| function_tcomp_tt | met on the schematic | 2.88185 % (at most 10) at ss_hot_high range_hi=1 tcomp=1.0; 2 values from 2.8184 to 2.8819 |
-| function_tcomp | met on the schematic | 2.88185 % (at most 40) at ss_hot_high range_hi=1 tcomp=1.0; 2 values from 2.8184 to 2.8819 |
+| lo_current_tcomp | met on the schematic | 19.4364 nA (at least 12, at most 28) at ss_hot_high tcomp=1.0; 2 values from 19.436 to 19.436 |
+| line_sensitivity_tcomp | met on the schematic | 0.421892 %/V (at most 2) at ss_hot_high range_hi=0 tcomp=1.0; 7 values from 0.36886 to 0.42189 |
+| startup_tcomp | met on the schematic | 0.01131901 % (at most 5) at ss_hot_high range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.0067444 to 0.011319 |
+| startup_peak_tcomp | met on the schematic | 107.3827 % (at most 150) at ss_hot_high range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 11 values from 100 to 107.38 |
+| startup_time_tcomp | missed on the schematic | 163.7493 us (at most 150) at ss_hot_high range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 15 values from 48.498 to 163.75, 7 outside |
+| function_tcomp_tt | met on the schematic | 2.88275 % (at most 10) at ss_hot_high range_hi=1 tcomp=1.0; 2 values from 2.8192 to 2.8828 |
+| function_tcomp | met on the schematic | 2.88275 % (at most 40) at ss_hot_high range_hi=1 tcomp=1.0; 2 values from 2.8192 to 2.8828 |
 
 ## ff_cold_low
 
@@ -30,13 +30,13 @@ The 14 calls ran 2 at a time on 2 cores each, 19.1 minutes wall time, on the wor
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current_tcomp | met on the schematic | 19.627 nA (at least 12, at most 28) at ff_cold_low tcomp=1.0 |
-| line_sensitivity_tcomp | met on the schematic | 0.479558 %/V (at most 2) at ff_cold_low range_hi=0 tcomp=1.0; 5 values from 0.428 to 0.47956 |
-| startup_tcomp | met on the schematic | 0.03556324 % (at most 5) at ff_cold_low range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.019366 to 0.035563 |
-| startup_peak_tcomp | met on the schematic | 149.4389 % (at most 150) at ff_cold_low range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 10 values from 100 to 149.44 |
-| startup_time_tcomp | met on the schematic | 93.9897 us (at most 150) at ff_cold_low range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 84.955 to 93.99 |
-| function_tcomp_tt | met on the schematic | 1.8889 % (at most 10) at ff_cold_low range_hi=1 tcomp=1.0; 2 values from 1.8673 to 1.8889 |
-| function_tcomp | met on the schematic | 1.8889 % (at most 40) at ff_cold_low range_hi=1 tcomp=1.0; 2 values from 1.8673 to 1.8889 |
+| lo_current_tcomp | met on the schematic | 19.6266 nA (at least 12, at most 28) at ff_cold_low tcomp=1.0; 2 values from 19.627 to 19.627 |
+| line_sensitivity_tcomp | met on the schematic | 0.481252 %/V (at most 2) at ff_cold_low range_hi=0 tcomp=1.0; 6 values from 0.42967 to 0.48125 |
+| startup_tcomp | met on the schematic | 0.0359206 % (at most 5) at ff_cold_low range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.019366 to 0.035921 |
+| startup_peak_tcomp | met on the schematic | 149.2982 % (at most 150) at ff_cold_low range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 11 values from 100 to 149.3 |
+| startup_time_tcomp | met on the schematic | 94.07 us (at most 150) at ff_cold_low range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 84.805 to 94.07 |
+| function_tcomp_tt | met on the schematic | 1.8908 % (at most 10) at ff_cold_low range_hi=1 tcomp=1.0; 2 values from 1.8692 to 1.8908 |
+| function_tcomp | met on the schematic | 1.8908 % (at most 40) at ff_cold_low range_hi=1 tcomp=1.0; 2 values from 1.8692 to 1.8908 |
 
 ## ff_hot_low
 
@@ -45,13 +45,13 @@ The 14 calls ran 2 at a time on 2 cores each, 19.1 minutes wall time, on the wor
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current_tcomp | met on the schematic | 19.582 nA (at least 12, at most 28) at ff_hot_low tcomp=1.0; 2 values from 19.582 to 19.582 |
-| line_sensitivity_tcomp | met on the schematic | 0.402216 %/V (at most 2) at ff_hot_low range_hi=0 tcomp=1.0; 6 values from 0.35217 to 0.40222 |
-| startup_tcomp | met on the schematic | 0.1971201 % (at most 5) at ff_hot_low range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.10995 to 0.19712 |
-| startup_peak_tcomp | met on the schematic | 130.0075 % (at most 150) at ff_hot_low range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 12 values from 100 to 130.01 |
-| startup_time_tcomp | met on the schematic | 129.2035 us (at most 150) at ff_hot_low range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 79.711 to 129.2 |
-| function_tcomp_tt | met on the schematic | 2.13745 % (at most 10) at ff_hot_low range_hi=1 tcomp=1.0; 2 values from 2.0914 to 2.1374 |
-| function_tcomp | met on the schematic | 2.13745 % (at most 40) at ff_hot_low range_hi=1 tcomp=1.0; 2 values from 2.0914 to 2.1374 |
+| lo_current_tcomp | met on the schematic | 19.5818 nA (at least 12, at most 28) at ff_hot_low tcomp=1.0 |
+| line_sensitivity_tcomp | met on the schematic | 0.403703 %/V (at most 2) at ff_hot_low range_hi=0 tcomp=1.0; 6 values from 0.35364 to 0.4037 |
+| startup_tcomp | met on the schematic | 0.2000846 % (at most 5) at ff_hot_low range_hi=0 tcomp=1.0 tramp=10u; 6 values from 0.11067 to 0.20008 |
+| startup_peak_tcomp | met on the schematic | 129.8377 % (at most 150) at ff_hot_low range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 12 values from 100 to 129.84 |
+| startup_time_tcomp | met on the schematic | 129.4646 us (at most 150) at ff_hot_low range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 79.789 to 129.46 |
+| function_tcomp_tt | met on the schematic | 2.13875 % (at most 10) at ff_hot_low range_hi=1 tcomp=1.0; 2 values from 2.0928 to 2.1387 |
+| function_tcomp | met on the schematic | 2.13875 % (at most 40) at ff_hot_low range_hi=1 tcomp=1.0; 2 values from 2.0928 to 2.1387 |
 
 ## ff_cold_high
 
@@ -60,13 +60,13 @@ The 14 calls ran 2 at a time on 2 cores each, 19.1 minutes wall time, on the wor
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current_tcomp | met on the schematic | 19.6609 nA (at least 12, at most 28) at ff_cold_high tcomp=1.0 |
-| line_sensitivity_tcomp | met on the schematic | 0.479558 %/V (at most 2) at ff_cold_high range_hi=0 tcomp=1.0; 5 values from 0.428 to 0.47956 |
-| startup_tcomp | met on the schematic | 0.02985618 % (at most 5) at ff_cold_high range_hi=0 tcomp=1.0 tramp=10u; 6 values from 0.019794 to 0.029856 |
-| startup_peak_tcomp | met on the schematic | 149.4389 % (at most 150) at ff_cold_high range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 10 values from 100 to 149.44 |
-| startup_time_tcomp | met on the schematic | 93.9897 us (at most 150) at ff_cold_high range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 84.955 to 93.99 |
-| function_tcomp_tt | met on the schematic | 1.7377 % (at most 10) at ff_cold_high range_hi=1 tcomp=1.0; 2 values from 1.698 to 1.7377 |
-| function_tcomp | met on the schematic | 1.7377 % (at most 40) at ff_cold_high range_hi=1 tcomp=1.0; 2 values from 1.698 to 1.7377 |
+| lo_current_tcomp | met on the schematic | 19.6606 nA (at least 12, at most 28) at ff_cold_high tcomp=1.0; 2 values from 19.661 to 19.661 |
+| line_sensitivity_tcomp | met on the schematic | 0.481252 %/V (at most 2) at ff_cold_high range_hi=0 tcomp=1.0; 6 values from 0.42967 to 0.48125 |
+| startup_tcomp | met on the schematic | 0.03011089 % (at most 5) at ff_cold_high range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.019998 to 0.030111 |
+| startup_peak_tcomp | met on the schematic | 149.2982 % (at most 150) at ff_cold_high range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 11 values from 100 to 149.3 |
+| startup_time_tcomp | met on the schematic | 94.07 us (at most 150) at ff_cold_high range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 84.805 to 94.07 |
+| function_tcomp_tt | met on the schematic | 1.739 % (at most 10) at ff_cold_high range_hi=1 tcomp=1.0; 2 values from 1.6992 to 1.739 |
+| function_tcomp | met on the schematic | 1.739 % (at most 40) at ff_cold_high range_hi=1 tcomp=1.0; 2 values from 1.6992 to 1.739 |
 
 ## sf_cold_low
 
@@ -75,13 +75,13 @@ The 14 calls ran 2 at a time on 2 cores each, 19.1 minutes wall time, on the wor
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current_tcomp | met on the schematic | 19.4451 nA (at least 12, at most 28) at sf_cold_low tcomp=1.0 |
-| line_sensitivity_tcomp | met on the schematic | 0.497263 %/V (at most 2) at sf_cold_low range_hi=0 tcomp=1.0; 5 values from 0.44581 to 0.49726 |
-| startup_tcomp | met on the schematic | 0.1142704 % (at most 5) at sf_cold_low range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.066104 to 0.11427 |
-| startup_peak_tcomp | met on the schematic | 138.421 % (at most 150) at sf_cold_low range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 10 values from 100 to 138.42 |
-| startup_time_tcomp | met on the schematic | 117.863 us (at most 150) at sf_cold_low range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 88.892 to 117.86 |
-| function_tcomp_tt | met on the schematic | 2.8045 % (at most 10) at sf_cold_low range_hi=1 tcomp=1.0; 2 values from 2.7756 to 2.8045 |
-| function_tcomp | met on the schematic | 2.8045 % (at most 40) at sf_cold_low range_hi=1 tcomp=1.0; 2 values from 2.7756 to 2.8045 |
+| lo_current_tcomp | met on the schematic | 19.4447 nA (at least 12, at most 28) at sf_cold_low tcomp=1.0 |
+| line_sensitivity_tcomp | met on the schematic | 0.498973 %/V (at most 2) at sf_cold_low range_hi=0 tcomp=1.0; 6 values from 0.44752 to 0.49897 |
+| startup_tcomp | met on the schematic | 0.1153014 % (at most 5) at sf_cold_low range_hi=0 tcomp=1.0 tramp=10u; 6 values from 0.066568 to 0.1153 |
+| startup_peak_tcomp | met on the schematic | 138.3975 % (at most 150) at sf_cold_low range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 10 values from 100 to 138.4 |
+| startup_time_tcomp | met on the schematic | 117.9932 us (at most 150) at sf_cold_low range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 88.977 to 117.99 |
+| function_tcomp_tt | met on the schematic | 2.8066 % (at most 10) at sf_cold_low range_hi=1 tcomp=1.0; 2 values from 2.7778 to 2.8066 |
+| function_tcomp | met on the schematic | 2.8066 % (at most 40) at sf_cold_low range_hi=1 tcomp=1.0; 2 values from 2.7778 to 2.8066 |
 
 ## fs_cold_low
 
@@ -90,13 +90,13 @@ The 14 calls ran 2 at a time on 2 cores each, 19.1 minutes wall time, on the wor
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current_tcomp | met on the schematic | 19.619 nA (at least 12, at most 28) at fs_cold_low tcomp=1.0; 2 values from 19.619 to 19.619 |
-| line_sensitivity_tcomp | met on the schematic | 0.480597 %/V (at most 2) at fs_cold_low range_hi=0 tcomp=1.0; 6 values from 0.42861 to 0.4806 |
-| startup_tcomp | met on the schematic | 0.1221771 % (at most 5) at fs_cold_low range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.072443 to 0.12218 |
-| startup_peak_tcomp | met on the schematic | 132.5919 % (at most 150) at fs_cold_low range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 9 values from 100 to 132.59 |
-| startup_time_tcomp | met on the schematic | 119.5014 us (at most 150) at fs_cold_low range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 88.272 to 119.5 |
-| function_tcomp_tt | met on the schematic | 1.9236 % (at most 10) at fs_cold_low range_hi=1 tcomp=1.0; 2 values from 1.9069 to 1.9236 |
-| function_tcomp | met on the schematic | 1.9236 % (at most 40) at fs_cold_low range_hi=1 tcomp=1.0; 2 values from 1.9069 to 1.9236 |
+| lo_current_tcomp | met on the schematic | 19.6187 nA (at least 12, at most 28) at fs_cold_low tcomp=1.0 |
+| line_sensitivity_tcomp | met on the schematic | 0.482301 %/V (at most 2) at fs_cold_low range_hi=0 tcomp=1.0; 6 values from 0.43034 to 0.4823 |
+| startup_tcomp | met on the schematic | 0.1222303 % (at most 5) at fs_cold_low range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.07377 to 0.12223 |
+| startup_peak_tcomp | met on the schematic | 132.4707 % (at most 150) at fs_cold_low range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 11 values from 100 to 132.47 |
+| startup_time_tcomp | met on the schematic | 119.4593 us (at most 150) at fs_cold_low range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 88.522 to 119.46 |
+| function_tcomp_tt | met on the schematic | 1.9254 % (at most 10) at fs_cold_low range_hi=1 tcomp=1.0; 2 values from 1.9087 to 1.9254 |
+| function_tcomp | met on the schematic | 1.9254 % (at most 40) at fs_cold_low range_hi=1 tcomp=1.0; 2 values from 1.9087 to 1.9254 |
 
 ## fs_hot_high
 
@@ -105,10 +105,10 @@ The 14 calls ran 2 at a time on 2 cores each, 19.1 minutes wall time, on the wor
 
 | Row | Verdict | Worst and where |
 |---|---|---|
-| lo_current_tcomp | met on the schematic | 19.5913 nA (at least 12, at most 28) at fs_hot_high tcomp=1.0; 2 values from 19.591 to 19.591 |
-| line_sensitivity_tcomp | met on the schematic | 0.406486 %/V (at most 2) at fs_hot_high range_hi=0 tcomp=1.0; 5 values from 0.35602 to 0.40649 |
-| startup_tcomp | met on the schematic | 0.01173989 % (at most 5) at fs_hot_high range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.0063333 to 0.01174 |
-| startup_peak_tcomp | met on the schematic | 116.1672 % (at most 150) at fs_hot_high range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 12 values from 100 to 116.17 |
-| startup_time_tcomp | met on the schematic | 149.318 us (at most 150) at fs_hot_high range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 67.751 to 149.32 |
-| function_tcomp_tt | met on the schematic | 2.10485 % (at most 10) at fs_hot_high range_hi=1 tcomp=1.0; 2 values from 2.0455 to 2.1048 |
-| function_tcomp | met on the schematic | 2.10485 % (at most 40) at fs_hot_high range_hi=1 tcomp=1.0; 2 values from 2.0455 to 2.1048 |
+| lo_current_tcomp | met on the schematic | 19.5911 nA (at least 12, at most 28) at fs_hot_high tcomp=1.0; 3 values from 19.591 to 19.591 |
+| line_sensitivity_tcomp | met on the schematic | 0.408134 %/V (at most 2) at fs_hot_high range_hi=0 tcomp=1.0; 6 values from 0.35755 to 0.40813 |
+| startup_tcomp | met on the schematic | 0.01179104 % (at most 5) at fs_hot_high range_hi=0 tcomp=1.0 tramp=10u; 5 values from 0.0064866 to 0.011791 |
+| startup_peak_tcomp | met on the schematic | 115.9187 % (at most 150) at fs_hot_high range_hi=1 tcomp=1.0 tramp=10u vdd=1.98; 11 values from 100 to 115.92 |
+| startup_time_tcomp | met on the schematic | 149.6255 us (at most 150) at fs_hot_high range_hi=0 tcomp=1.0 tramp=10u vdd=1.62; 16 values from 68.189 to 149.63 |
+| function_tcomp_tt | met on the schematic | 2.1056 % (at most 10) at fs_hot_high range_hi=1 tcomp=1.0; 2 values from 2.0463 to 2.1056 |
+| function_tcomp | met on the schematic | 2.1056 % (at most 40) at fs_hot_high range_hi=1 tcomp=1.0; 2 values from 2.0463 to 2.1056 |

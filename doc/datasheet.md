@@ -1,6 +1,6 @@
 # Humbias datasheet
 
-Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 radio. It is a MOS-only constant-inversion-level current reference with four sourcing outputs, each of 20 nA or 200 nA as the RANGE pin selects. The reference is a self-biased ACM core in which a triode NMOS takes the place of the resistor, so its current follows the sheet normalisation current I_SQ of the NMOS and not its threshold voltage. There is no trim, and every figure below is untrimmed.
+Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 radio. It is a MOS-only constant-inversion-level current reference with four sourcing outputs, each of 20 nA or 200 nA as the RANGE pin selects. The reference is a self-biased ACM core in which a triode NMOS takes the place of the resistor, so its current follows the sheet normalisation current I_SQ of the NMOS and not its threshold voltage. There is no trim, and every figure below is untrimmed. A static pin TCOMP selects a second mode in which the output bank mirrors a PTAT-compensated branch of the same core, whose outputs drift by 0.24% over 0 to 70 C instead of 12.2%.
 
 Every matched device of the core, the mirror and the output bank is an integer count of one NMOS unit (11.34/4.41 um) or one PMOS unit (two 2.63/20 um segments in series), drawn as one common-centroid array. The unit counts come from the ACM sensitivity analysis of Sharma, *A Design Methodology for Low Power CMOS Current Source* (Chapter 4).
 
@@ -10,15 +10,19 @@ Every matched device of the core, the mirror and the output bank is an integer c
                    humbias_array (drawn)
  VDD ──┬───────────────────────────────────────────────────────────────┐
        │ humbias_mirror            VBP, VBC   humbias_outbank          │
-       │ cascoded PMOS 12:12:24  ───────────► 4 x (1 + 9) PMOS units ──┼──► IOUT0..IOUT3
-       │ VBC bias                              range at cascode gates  │
-       │    │ G1    │ VBP    │ D3                    ▲ HI, HI_B        │
+       │ cascoded PMOS 12:12:24  ─────┐  VBO  4 x (1 + 9) PMOS units ──┼──► IOUT0..IOUT3
+       │ VBC bias                     │ ┌───► range at cascode gates   │
+       │    │ G1    │ VBP    │ D3     │ │            ▲ HI, HI_B        │
        │ humbias_core M1..M4, cascodes M1C, M2C      │                 │
-       └────┬───────┬──────────────────────────────────┼───────────────┘
-         G1 │   VBP │ ▲ PD, PD_B                       │
-       humbias_startup (drawn: senses G1, pulls VBP,   │
-                        holds VBC low while it pulls)  │
- EN, RANGE ──► humbias_ctrl (sky130_fd_sc_hd) ── PD, PD_B, HI, HI_B
+       └────┬───────┬────────┬────────┼─┼────────────┼─────────────────┘
+         G1 │   VBP │     D3 │ VBP    │ │ VBO        │
+            │       │        ▼        ▼ │            │
+            │       │   humbias_tcomp: G1 replica, X, blend, VBPT diode,
+            │       │   VBO on VBP or VBPT  ◄── S, TC, TC_B
+            │       │ ▲ PD, PD_B                     │
+       humbias_startup (drawn: senses G1, pulls VBP, │
+                        holds VBC low while it pulls, S out)
+ EN, RANGE, TCOMP ──► humbias_ctrl (sky130_fd_sc_hd) ── PD, PD_B, HI, HI_B, TC, TC_B
 ```
 
 | Block | Contents |
@@ -27,7 +31,8 @@ Every matched device of the core, the mirror and the output bank is an integer c
 | humbias_mirror | cascoded PMOS mirror with 12 units in the diode branch, 12 in branch 1 and 24 in branch 3, and the VBC bias |
 | humbias_outbank | per output one unit on VBC and nine on VBC_B, each under its own cascode |
 | humbias_startup | G1 sense against a G1-gated floor, injector on VBP with a hold current, fast pull while VBP is far from its final value, and a clamp that holds VBC at VSS while the injector pulls; drawn in Magic (layout/humbias_startup.tcl) |
-| humbias_ctrl | PD = not EN, HI = EN and RANGE, with complements: synthesisable SystemVerilog (rtl/humbias_ctrl.sv) placed and routed by the kit's OpenROAD flow on sky130_fd_sc_hd cells, nine cells with the pin buffers |
+| humbias_tcomp | the PTAT-compensated branch: a replica of G1 (7 mirror units into 3 core units), X (9 units of nfet_01v8 11.34/8 um on the replica's gate), a blend of 7 mirror units subtracted from X's current, the VBPT diode of 8 mirror units, and the transmission gates that put the output bank's gate line VBO on VBP or VBPT; schematic only (xschem/humbias_tcomp.sch) |
+| humbias_ctrl | PD = not EN, HI = EN and RANGE, TC = EN and TCOMP, with complements: synthesisable SystemVerilog (rtl/humbias_ctrl.sv) placed and routed by the kit's OpenROAD flow on sky130_fd_sc_hd cells, 14 cells with the pin buffers |
 
 The reference current I_REF is 240 nA, carried by 12 mirror units, so one output unit carries 20 nA. At high range the nine group-B units of each output join its group-A unit.
 
@@ -39,9 +44,10 @@ The reference current I_REF is 240 nA, carried by 12 mirror units, so one output
 | VSS | ground | 0 V | |
 | EN | input, static | VSS or VDD | 1 runs the reference, 0 powers it down with every output off |
 | RANGE | input, static | VSS or VDD | 0 gives 20 nA per output, 1 gives 200 nA |
+| TCOMP | input, static | VSS or VDD | 0: outputs follow I_SQ, as the core does; 1: PTAT-compensated outputs |
 | IOUT0..IOUT3 | current output, sourcing | 0.3 V to VDD - 0.4 V | each feeds one receiver NMOS diode |
 
-The symbol is xschem/humbias.sym, and its schematic xschem/humbias.sch places the control, the array and the start-up exactly as the SPICE top level spice/humbias.spice does. A testbench includes spice/humbias.spice and spice/humbias_ctrl.spice with the netlists of the array and the start-up (`make netlist` writes them to build/xschem/).
+The symbol is xschem/humbias.sym, and its schematic xschem/humbias.sch places the control, the array, the start-up and humbias_tcomp exactly as the SPICE top level spice/humbias.spice does. A testbench includes spice/humbias.spice and spice/humbias_ctrl.spice with the netlists of the array, the start-up and humbias_tcomp (`make netlist` writes them to build/xschem/).
 
 ## Operating conditions
 
@@ -52,11 +58,11 @@ The symbol is xschem/humbias.sym, and its schematic xschem/humbias.sch places th
 | Output voltage | 0.3 | VDD - 0.4 | V |
 | Supply ramp time | 10 | 1000 | us |
 
-EN and RANGE are static and must sit at a rail. Every output is characterised into an NMOS diode (nfet_01v8, 1/2 um) with 100 fF of wiring, which stands for its receiver stage.
+EN, RANGE and TCOMP are static and must sit at a rail. Every output is characterised into an NMOS diode (nfet_01v8, 1/2 um) with 100 fF of wiring, which stands for its receiver stage.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (as `.ci/run` ran it on a clean clone of commit d73778a with an empty HOME; a run on the work tree of the same circuit gave the same table, SIGNOFF PASS), on the extracted array and the extracted start-up at the five corners below, with the control simulated from the gate netlist that the OpenROAD flow wrote (signoff prints this as "on the schematic", because the logic cells have no layout of their own). Every figure in this section is from transistors. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
+Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (@RUN@), on the extracted array and the extracted start-up at the five corners below, with the control simulated from the gate netlist that the OpenROAD flow wrote on the kit's logic cells, each extracted from the kit's own layout, and humbias_tcomp from its schematic. signoff prints every row as "on the schematic", because humbias_tcomp is not drawn yet and every run holds it. Every figure in this section is from transistors. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|
@@ -73,21 +79,40 @@ Unless a row says otherwise, the figures come from the last whole sign-off run, 
 | Output current, powered down | EN = 0, either range | 0.035 | 0.037 to 0.039 | 0.048 | nA | function |
 | Output error through power-up, disable and re-enable | against 20 nA or 200 nA | 0.19 | 0.23 | 8.05 (ff) | % | function |
 | Line sensitivity | 1.62 to 1.98 V, both ranges | 0.17 (ff, high range) | 0.19 to 0.26 | 0.31 (ss, low range) | %/V | line |
-| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.0011 | % | swing |
+| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.0009 | % | swing |
 | Drift over temperature | 0 to 70 C, low range, tt only | | 12.2 | | % | drift |
 | Supply current, high range | tt only, all four outputs into their diodes | | 1.85 | | uA | supply |
 | Supply current, low range | tt only, all four outputs into their diodes | | 1.13 | | uA | plot_startup (see below) |
-| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0006 | 0.03 (low range, 10 us) | 0.81 (ss, low range, 10 us) | % | startup |
-| Time to within 5% after the ramp | ramps of 10 us and 100 us, both ranges, VDD 1.62 and 1.98 V | 24 (sf_hot, 1.98 V, high range, 100 us) | 51 to 54 at 1.8 V, 10 us; 51 to 130 at 1.62 and 1.98 V | 143.6 (sf_hot, 1.62 V, low range, 10 us) | us | startup |
-| Peak output over its final value | ramps of 10 us and 100 us, both ranges, VDD 1.62 and 1.98 V | 100 | 100 to 101 at 1.8 V, 10 us; up to 128 at 1.98 V | 139.9 (fs_cold, 1.98 V, high range, 10 us) | % | startup |
+| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0006 | 0.02 to 0.04 (10 us) | 0.84 (ss, low range, 10 us) | % | startup |
+| Time to within 5% after the ramp | ramps of 10 us and 100 us, both ranges, VDD 1.62 and 1.98 V | 25 (sf_hot, 1.98 V, high range, 100 us) | 44 to 55 at 1.8 V, 10 us; 52 to 130 at 1.62 and 1.98 V | 144.9 (sf_hot, 1.62 V, low range, 10 us) | us | startup |
+| Peak output over its final value | ramps of 10 us and 100 us, both ranges, VDD 1.62 and 1.98 V | 100 | 100 to 101 at 1.8 V, 10 us; up to 127 at 1.98 V | 139.2 (fs_cold, 1.98 V, high range, 10 us) | % | startup |
 | Model against transistors | low range, 1.8 V, each output | 0.21 (tt) | 0.21 | 0.85 (ss) | % | model |
 | Control logic: bench failures, unknown outputs after reset | Icarus, every input combination and the analog benches' sequences | | 0, 0 | | | logic |
-| Control logic: worst slack, slow and fast Liberty corners | 10 ns virtual clock, 2 ns input and output delays, 5% derate | | 4.37, 4.44 | | ns | flow |
+| Control logic: worst slack, slow and fast Liberty corners | 10 ns virtual clock, 2 ns input and output delays, 5% derate | | 4.20, 4.43 | | ns | flow |
 | Control logic: routing and antenna violations | sky130hd, routed | | 0 | | | flow |
 
 The low-range supply current is not a row of the supply bench, whose RANGE pin is tied high. It was read from the plot-only start-up deck over the last 100 us of an 800 us run at tt (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`, extracted array). The same run read 1.85 uA at high range, equal to the supply bench. The supply current in power-down was not measured on the top level. The design notes (Supply current in power-down through the VBC stack) record 8.6 nA at tt from a block run of the array and the start-up.
 
 The time to 5% and the peak are the project's rows startup_time and startup_peak of the same sign-off run, which run the startup bench at both ends of the supply at every corner; the typical figures at 1.8 V are from the same bench's runs for the locked startup row (t5_us and peak_pct in their run logs). With the 1 ms ramp every output is within 5% before the ramp ends, at every corner. The peak is read from 10 ns after the ramp starts (design notes, Start-up peak read at the solver's first step). The model row is the model bench of the same run, whose five corners read 0.21% (tt), 0.85% (ss), 0.62% (ff), 0.56% (sf_hot) and 0.77% (fs_cold). The control rows are the Icarus benches and the OpenROAD flow of the same run; the flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, not the five corners of the table above.
+
+### With TCOMP = 1
+
+The same run holds the project's own rows with TCOMP = 1 (rows named *_tcomp in signoff/humbias.toml), on the same extracted cells, with humbias_tcomp from its schematic.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench |
+|---|---|---|---|---|---|---|
+| Output current, low range | RANGE = 0, each output | 19.45 (ss) | 19.56 | 19.65 (fs_cold) | nA | lo |
+| Drift over temperature | 0 to 70 C, low range, tt only | | -0.23 | | % | drift |
+| Output error through power-up, disable and re-enable | against 20 nA or 200 nA | 1.74 | 2.26 | 2.82 (sf_hot, high range) | % | function |
+| Line sensitivity | 1.62 to 1.98 V, both ranges | 0.35 (ff, high range) | 0.40 to 0.45 | 0.50 (ss, low range) | %/V | line |
+| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.0065 | % | swing |
+| Supply current, high range | tt only, all four outputs into their diodes | | 2.27 | | uA | supply |
+| Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0001 | 0.001 to 0.004 (10 us) | 0.31 (ss, low range, 10 us) | % | startup |
+| Time to within 5% after the ramp | 10 us ramp, both ranges, VDD 1.62 and 1.98 V | 72 (sf_hot, 1.98 V, high range) | 55 to 57 at 1.8 V; 85 to 131 at 1.62 and 1.98 V | 144.6 (sf_hot, 1.62 V, low range) | us | startup |
+| Peak output over its final value | 10 us ramp, both ranges, VDD 1.62 and 1.98 V | 100 | 100 to 102 at 1.8 V; up to 128 at 1.98 V | 132.5 (fs_cold, 1.98 V, high range) | % | startup |
+| Model against transistors | low range, 1.8 V, each output | 0.37 (tt) | 0.37 | 0.66 (sf_hot) | % | model |
+
+The figures at 1.8 V in the start-up rows are those of the runs for startup_tcomp, read from their run logs. Over the five corners, both ends of the supply and 0, 27 and 70 C, the low-range output moves by at most 0.76% from its value at tt, 27 C, 1.8 V, against 7.80% with TCOMP = 0 (doc/accuracy.md, `make tcomp-records`).
 
 ## Mismatch
 
@@ -95,13 +120,16 @@ Every sample draws Vth mismatch in every device with a fixed seed, on the extrac
 
 | Figure | Samples | Result | Limit | Run |
 |---|---|---|---|---|
-| sigma/mean of IOUT0, IOUT1, IOUT2, IOUT3 across samples, low range | 30 | 1.34%, 1.33%, 1.12%, 1.35% | 4% (stretch 2%) | `signoff run signoff/humbias.toml` (lo) |
-| sigma/mean among the four outputs within a sample, high range | 30 | 0.079% to 0.56% (sample 2) | 1.5% in every sample | `signoff run signoff/humbias.toml` (hi) |
-| Settling error 200 us after a 10 us ramp, ss, both ranges | 30 | 0.44% to 0.86% (low range, sample 27) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
+| sigma/mean of IOUT0, IOUT1, IOUT2, IOUT3 across samples, low range | 30 | 1.21%, 1.15%, 1.18%, 1.32% | 4% (stretch 2%) | `signoff run signoff/humbias.toml` (lo) |
+| sigma/mean among the four outputs within a sample, high range | 30 | 0.10% to 0.49% (sample 7) | 1.5% in every sample | `signoff run signoff/humbias.toml` (hi) |
+| Settling error 200 us after a 10 us ramp, ss, both ranges | 30 | 0.44% to 0.90% (low range, sample 1) | 5% in every sample | `signoff run signoff/humbias.toml` (startup) |
+| sigma/mean of IOUT0, IOUT1, IOUT2, IOUT3 across samples, low range, TCOMP = 1 | 30 | 2.05%, 2.02%, 2.08%, 2.24% | 4% (stretch 2%, missed) | `signoff run signoff/humbias.toml` (lo) |
+| sigma/mean among the four outputs within a sample, high range, TCOMP = 1 | 30 | 0.10% to 0.49% (sample 7) | 1.5% in every sample | `make tcomp-records` (doc/accuracy.md) |
 | sigma/mean of each output, low range, model | 2000 | 1.38% to 1.41% | | `make spread` (doc/spread.md) |
-| mean spread among the four outputs, high range, model against transistors | 2000, 30 | 0.238% against 0.234% | | `make spread` (doc/spread.md) |
+| mean spread among the four outputs, high range, model against transistors | 2000, 30 | 0.238% against 0.240% | | `make spread` (doc/spread.md) |
+| sigma/mean of each output, low range, TCOMP = 1, model | 2000 | 2.10% to 2.14% | | `make spread` (doc/spread.md) |
 
-The 95% interval of a sigma estimated from 30 samples runs from about 0.80 to 1.34 times the estimate, so the worst output (1.35%) stays below the 2% stretch limit at the top of its interval (1.81%). The model's 2000 samples fall inside the 90% interval of the 30 transistor samples for all five figures of doc/spread.md.
+The 95% interval of a sigma estimated from 30 samples runs from about 0.80 to 1.34 times the estimate, so the worst output with TCOMP = 0 (1.32%) stays below the 2% stretch limit at the top of its interval (1.77%). With TCOMP = 1 every output lies a little over the stretch limit and well inside the 4% limit. The replica of G1 and X are common to the four outputs, and the blend subtracts 7 units of I_REF / 12 from X's current, so the errors of the replica and of X reach the outputs 1.86 times larger (I_X / I_T at tt). The model puts that shared part at 1.59% at tt, against 1.1% for the core. The model's 2000 samples fall inside the 90% interval of the 30 transistor samples for all five figures with TCOMP = 0 and all four with TCOMP = 1 (doc/spread.md).
 
 ## Plots
 
@@ -123,6 +151,30 @@ Start-up from a 10 us supply ramp at tt, both ranges, extracted array and start-
 
 IOUT0 at low range over 30 fixed-seed samples at tt, extracted array (`signoff sim signoff/humbias.toml lo --corner tt --samples 30`). IOUT0 has a sigma/mean of 1.34%, as in the mismatch table.
 
+## PTAT-compensated mode
+
+With TCOMP = 0 every output follows the core's I_SQ and rises by 12.2% from 0 to 70 C, which keeps a receiver stage at its inversion level. With TCOMP = 1 the output bank mirrors the diode of humbias_tcomp instead, whose current has the core's slope cancelled. The core and its mirror run as they do in TCOMP = 0.
+
+- A replica of G1, 7 mirror units into 3 core units under a cascode on D3, makes GR, a copy of M1's gate voltage, so that G1 keeps its own load.
+- X, 9 units of nfet_01v8 at 11.34/8 um, sits on GR behind a cascode on D3. Its threshold lies about 10 mV below the core unit's, which takes most of the core's slope out of its current (X alone drifts by 5.5% over 0 to 70 C at tt).
+- A blend of 7 mirror units on VBP subtracts a share of I_REF from X's current, which cancels the rest. The VBPT diode of 8 mirror units carries I_T = I_X - I_B, and every output unit mirrors I_T / 8.
+- While the start-up's S is high, the output bank's gate line VBO stays on VBP and the blend is cut, so the injector pulls the output bank as in TCOMP = 0. At release VBO moves to VBPT. With TCOMP = 0 or EN = 0 the branch is switched off and VBPT is parked at VDD, and its gates leave VBP through a gate line of their own, so it draws nothing and does not slow the start-up.
+
+X and its blend were chosen by a run of five candidates beside the running core at the five corners, 0, 27 and 70 C and both supply ends (doc/tcomp_candidates.md, `make tcomp-candidates`). The longer units have the lower threshold in this kit. L = 8 um gave the least total inaccuracy (0.71% by that run, against 0.97% at 12 um and 1.04% at 20 um) with the least gate area, a narrower W drifted by 17%, and the lvt device over-compensated with no blend in reach.
+
+| Figure | TCOMP = 0 | TCOMP = 1 | Run |
+|---|---|---|---|
+| Low-range output at tt, 27 C, 1.8 V | 20.05 nA | 19.56 nA | sign-off run (lo) |
+| Drift over 0 to 70 C, tt | 12.2% | -0.23% | sign-off run (drift) |
+| Total inaccuracy: five corners, 0, 27 and 70 C, 1.62 and 1.98 V | 7.80% | 0.76% | doc/accuracy.md |
+| Supply current, high range, tt | 1.85 uA | 2.27 uA | sign-off run (supply) |
+| sigma/mean of one output, low range, 30 samples | 1.15% to 1.32% | 2.02% to 2.24% | sign-off run (lo) |
+| Line sensitivity, worst | 0.31 %/V | 0.50 %/V | sign-off run (line) |
+| Time to within 5%, worst, 10 us ramp | 144.9 us | 144.6 us | sign-off run (startup) |
+| Peak over final value, worst | 139.2% | 132.5% | sign-off run (startup) |
+
+The mode buys a tenth of the total inaccuracy and costs 0.42 uA of supply (the replica's 140 nA and X's 300 nA), about 0.8 points of sigma/mean, and 2.4% of output level at tt, which the integer blend leaves (the output error of the function bench is 2.3% at tt against 0.2%). Its start-up is as fast as that of TCOMP = 0. At the seven crossings of the supply and temperature ranges outside the five corners the mode meets every row but the project's own start-up time at ss, 70 C, 1.62 V, the same point where TCOMP = 0 misses it (doc/crossings_tcomp.md, `make tcomp-records`).
+
 ## Layout
 
 ![humbias_array](humbias_array.png)
@@ -131,12 +183,12 @@ Two cells are drawn in Magic (`make layout` draws, matches and extracts them). E
 
 | Cell | Contents | Size | Area | LVS |
 |---|---|---|---|---|
-| humbias_array | core, mirror and output bank | about 170 by 231 um | 39,359 um2 | 364 devices, 13 ports |
-| humbias_startup | release comparator, injector with its hold, fast pull, VBC clamp | about 60 by 66 um | 3,965 um2 | 74 devices, 7 ports |
+| humbias_array | core, mirror and output bank | about 170 by 231 um | 39,359 um2 | 364 devices, 15 ports |
+| humbias_startup | release comparator, injector with its hold, fast pull, VBC clamp | about 60 by 66 um | 3,965 um2 | 74 devices, 8 ports |
 
 ![humbias_startup](humbias_startup.png)
 
-The control is placed and routed by the OpenROAD flow in a 50 by 50 um die. The three are not yet assembled into one macro.
+The output bank's gate line VBO runs on a metal3 bus of its own to the array's top edge, and S is labelled on metal in the start-up. The control is placed and routed by the OpenROAD flow in a 50 by 50 um die. humbias_tcomp is not drawn yet, and the four are not yet assembled into one macro.
 
 ## Model
 
@@ -161,7 +213,7 @@ w_X    = N_X i_x / I_T,  w_B = n_B (I_REF / 12) / I_T
 e_k    = s_unit,T x z_k / sqrt(N_k)                                                              output unit against the N_T diode units
 ```
 
-N_k is 1 at low range and 10 at high range. EN, RANGE and TCOMP act through smooth steps, and the outputs follow the supply with a first-order lag of time constant tau0. The counts N_RP, N_RN, N_X, n_B and N_T and the ratio S_X / S_u are read from the schematic of humbias_tcomp (7, 3, 6, 4 and 6, and 0.551 for X of 11.34/8 against the core unit of 11.34/4.41). Because the blend subtracts, the errors of the replica and of X grow by w_X (1.68 at tt) and the blend's by w_B (0.68). The sigmas of the branch are those of the kit's threshold mismatch over each group's gate area, with the mirror unit's gm/ID for the PMOS groups. With TCOMP = 1 the supply also carries the replica's and X's currents. The sensitivities and sigmas are those of the sizing tool (design/humbias_units.toml). I_SQ is n beta phit^2 / 2 of one NMOS unit, with beta from its peak transconductance in triode at VDS = phit/2, and r_core is the sizing tool's ratio of the core's I_SQ to that one at tt (1.638).
+N_k is 1 at low range and 10 at high range. EN, RANGE and TCOMP act through smooth steps, and the outputs follow the supply with a first-order lag of time constant tau0. The counts N_RP, N_RN, N_X, n_B and N_T and the ratio S_X / S_u are read from the schematic of humbias_tcomp (7, 3, 9, 7 and 8, and 0.551 for X of 11.34/8 against the core unit of 11.34/4.41). Because the blend subtracts, the errors of the replica and of X grow by w_X (1.86 at tt) and the blend's by w_B (0.86). The sigmas of the branch are those of the kit's threshold mismatch over each group's gate area, with the mirror unit's gm/ID for the PMOS groups. With TCOMP = 1 the supply also carries the replica's and X's currents. The sensitivities and sigmas are those of the sizing tool (design/humbias_units.toml). I_SQ is n beta phit^2 / 2 of one NMOS unit, with beta from its peak transconductance in triode at VDS = phit/2, and r_core is the sizing tool's ratio of the core's I_SQ to that one at tt (1.638).
 
 The model bench (`make model` at tt, and every corner in the sign-off run) takes I_SQ and n at the corner from a run of one NMOS unit, never from the array, and fits LS and g_out from one output unit and its cascode. It then runs the model and the whole extracted circuit in the low-range bench's conditions. `make model` printed at tt:
 
@@ -176,18 +228,18 @@ The model bench (`make model` at tt, and every corner in the sign-off run) takes
 | g_out | -0.0077 %/V |
 | Each output, model and transistors | 20.003 and 20.046 nA (0.21%) |
 
-With TCOMP = 1 the bench also takes dVT and n from a run of one X unit beside one core unit, both at M1's drain voltage from the sizing tool's core run (0.252 V), with the gate swept through weak inversion. n is the core unit's slope at the replica's unit current, and dVT is the value that gives X's current per square over the core unit's at that current. The same bench at tt with TCOMP = 1 (`signoff sim signoff/humbias.toml model --corner tt`, whose rows run both modes) printed:
+With TCOMP = 1 the bench also takes dVT and n from a run of one X unit beside one core unit, both at M1's drain voltage from the sizing tool's core run (0.252 V), with the gate swept through weak inversion. n is the core unit's slope at the replica's unit current, and dVT is the value that gives X's current per square over the core unit's at that current. The same bench at tt with TCOMP = 1, in the sign-off run (row model_agreement_tcomp), printed:
 
 | Parameter | Value |
 |---|---|
 | dVT | 9.98 mV |
 | n | 1.574 |
-| i_x of one X unit | 32.9 nA |
-| I_T | 117.2 nA |
-| One sigma of e_tc | 1.45% |
-| Each output, model and transistors | 19.540 and 19.572 nA (0.16%) |
+| i_x of one X unit | 32.87 nA |
+| I_T | 155.86 nA |
+| One sigma of e_tc | 1.59% |
+| Each output, model and transistors | 19.483 and 19.555 nA (0.37%) |
 
-Over the five corners of the sign-off run the model is within 0.85% of the transistors (limit 5%), as the electrical characteristics give. With TCOMP = 1, `signoff sim signoff/humbias.toml model` at each of the five corners, with humbias_tcomp simulated from its schematic, put it within 0.80% (ss). dVT ran from 9.55 mV (sf_hot) to 10.29 mV (fs_cold) over the five corners. Its mismatch agrees with the transistors' on all five figures of doc/spread.md (`make spread`, 2000 model samples against 30 transistor samples at tt). The defaults in model/humbias.va are the tt figures above for I_SQ, r_core, if2, LS, g_out, dVT and n, and the draws are 0, so an instance with no parameters is the nominal part at tt.
+Over the five corners of the sign-off run the model is within 0.85% of the transistors (limit 5%), as the electrical characteristics give. With TCOMP = 1, in the same run with humbias_tcomp simulated from its schematic, it is within 0.66% (sf_hot), and dVT runs from 9.55 mV (sf_hot) to 10.29 mV (fs_cold) over the five corners. Its mismatch agrees with the transistors' on the five figures of doc/spread.md with TCOMP = 0 and the four with TCOMP = 1 (`make spread`, 2000 model samples against 30 transistor samples at tt, 16 minutes on 3 cores beside other runs). The defaults in model/humbias.va are the tt figures above for I_SQ, r_core, if2, LS, g_out, dVT and n, and the draws are 0, so an instance with no parameters is the nominal part at tt.
 
 To use the model in ngspice, load the compiled file with `pre_osdi` in a .control block of the netlist (a relative path is taken from the netlist's folder) or with `osdi` in .spiceinit. Then give it a model card (`.model humbias_va humbias`) and place it with an N instance whose nodes follow the port order above. For another corner set i_sq from a run of one NMOS unit there, and for TCOMP = 1 also dvt and n_x from the run of one X unit beside it. For mismatch set the instance parameters z_core, z_tc and z0 to z3 to standard normal draws, one z_core and one z_tc a sample and one z_k an output.
 
@@ -195,7 +247,9 @@ The model's line term is fitted from one output unit with its bias held, so it l
 
 ## Not covered
 
-- The start-up's floor and hold current follow the supply, so its release moves from 66 to 80% of the final current at 1.62 V to 108 to 136% at 1.98 V (doc/diagnostics.md). The peak and the time to 5% are met at both ends of the supply at the five locked corners, by 10 points and 6 us at the worst. At two crossings outside them they are not: 155.2% at ff, 0 C, 1.98 V and 164.2 us at ss, 70 C, 1.62 V (doc/crossings.md, signoff/pending).
+- The start-up's floor and hold current follow the supply, so its release moves from 66 to 80% of the final current at 1.62 V to 108 to 136% at 1.98 V (doc/diagnostics.md, made before the mode was added). The peak and the time to 5% are met at both ends of the supply at the five locked corners, by 10 points and 5 us at the worst. At two crossings outside them they are not: 155.2% at ff, 0 C, 1.98 V and 164.2 us at ss, 70 C, 1.62 V (doc/crossings.md, made before the mode was added, signoff/pending). With TCOMP = 1 the time to 5% misses at the second of them (163.7 us at ss, 70 C, 1.62 V, low range, doc/crossings_tcomp.md), and the crossings of the mode were run with the 10 us ramp only.
+- humbias_tcomp is simulated from its schematic, with no wiring loads, until it is drawn.
+- With TCOMP = 1 the four outputs miss the 2% stretch limit of sigma/mean (2.02% to 2.24%, signoff/pending).
 - The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks. The low-range supply current comes from a plot deck, not from a sign-off row.
 - The supply current in power-down was not measured on the top level, only on the array and start-up (8.6 nA at tt, design notes).
 - The control is simulated from its gate netlist, not from its layout, and the IP is not yet assembled as one macro: the areas above are the drawn cells'.

@@ -203,7 +203,7 @@ The last `.ci/run`, on a clean clone of commit 0c39a06 beside the shared folder 
 
 ## Compensated branch, first cut
 
-The branch was first simulated on its own netlist beside the schematic array, with the output bank's gates already on VBO (scratch runs of the lo and startup benches at tt, ss, ff, sf and fs, before the ports landed). With X as 9 units of 11.34/20 and a blend of 2 units against a 5-unit VBPT diode, the outputs read 16.83, 16.90 and 16.97 nA at 0, 27 and 70 C at tt, a drift of 0.83% but 15% below 20 nA. The counts were then taken from the unit currents of that run, and the candidate run chose X (doc/tcomp_candidates.md).
+The branch was first simulated on its own netlist beside the schematic array, with the output bank's gates already on VBO (scratch runs of the lo and startup benches at tt, ss, ff, sf and fs, before the ports landed). With X as 9 units of 11.34/20 and a blend of 2 units against a 5-unit VBPT diode, the outputs read 16.83, 16.90 and 16.97 nA at 0, 27 and 70 C at tt, a drift of 0.83% but 15% below 20 nA. The candidate run (doc/tcomp_candidates.md) then chose X at 11.34/8 with a blend of 7 units, 9 X units and 8 VBPT diode units. Built, that branch drifts by -0.23% at tt and gives 19.56 nA, 2.4% below the search's 20.49 nA, because the replica runs 2.8% below M1's density and the search took the replica at exactly M1's (`signoff run signoff/humbias.toml`, drift_tcomp and lo_current_tcomp).
 
 ## VBO jumped to VDD at release
 
@@ -215,3 +215,11 @@ At fs_cold, 1.98 V, high range, 10 us ramp, the outputs in TCOMP = 1 peaked at 1
 ## The branch's gates slowed the start-up of TCOMP = 0
 
 With the replica feed and the blend (7 units each) on VBP, the start-up of TCOMP = 0 took 17 to 19 us longer at 1.62 V, because the injector and then the core's diode had 14 more mirror gates to move (schematic runs of the startup bench: t5 of 152.5 us at ss and 158.2 us at sf_hot, low range, against the project's 150 us). Both groups now take VBP through a gate line of their own, VBPR, which a transmission gate joins to VBP with TC high and a PMOS parks at VDD with TC low. t5 came back to 135.9 and 139.3 us on the schematic, and to 130.4 us at tt on the extracted array and start-up (`signoff sim signoff/humbias.toml startup --corner tt`).
+
+## Mismatch with TCOMP = 1
+
+The 30-sample lo run with TCOMP = 1 gave sigma/mean of 2.05, 2.02, 2.08 and 2.24% for the four outputs (`signoff run signoff/humbias.toml`), against 1.15 to 1.32% with TCOMP = 0. The rows at 4% are met and the stretch rows at 2% are not, so they stand in signoff/pending. The model puts the shared part of the branch at 1.59% at tt. The replica's three NMOS units give about 0.7% at X's gate and X's nine units about 0.3%, and the subtraction scales both by I_X / I_T = 1.86. Six replica units at M1's density would bring the shared part near 1.2%, for 140 nA more supply (2.41 uA at tt against 2.5), and six at half the density would need twice the X units and a new blend. Neither was tried in this cut.
+
+## A row that repeats a row with a reason
+
+The first whole sign-off run with the TCOMP = 1 rows ended SIGNOFF FAIL on one item: line_sensitivity_tcomp was not run, because the line bench sweeps its own supply and never uses {vdd}, and signoff wants a row on such a bench to say so in its reason, as the locked line_sensitivity row does. The row now carries that reason. Every other row was met and the four planted faults were caught (`signoff run signoff/humbias.toml` on the work tree, 49 minutes wall and 230 CPU-minutes with three other jobs on the cores).
