@@ -133,7 +133,8 @@ spread: $(PACKAGES) netlist layout build/model/humbias.osdi
 	$(PYTHON) -m humbias.spread --out doc/spread.md
 
 # TESTS
-test: $(PACKAGES) netlist layout flow build/model/humbias.osdi
+# The plot test needs matplotlib, so the tests install requirements-plots.txt too.
+test: $(PACKAGES) build/requirements-plots.stamp netlist layout flow build/model/humbias.osdi
 	$(MAKE) size
 	@git diff --quiet -- design || { echo "design/ differs from what make size writes"; git diff --stat -- design; exit 1; }
 	$(PYTHON) -m pytest -q tests

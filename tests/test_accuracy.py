@@ -123,7 +123,6 @@ def test_spread_fails_without_its_values(tmp_path):
 # PLOT
 
 def test_drift_plot_is_small_and_refuses_an_unknown_corner(tmp_path):
-    pytest.importorskip("matplotlib")
     import plots
 
     found = figures()

@@ -97,7 +97,7 @@ The start-up pulls VBP through the dead zone of the mirror with VBC held at VSS,
 
 The project needs the `signoff` command on the path, the tested sign-off of this machine, with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The full datasheet is [doc/datasheet.md](doc/datasheet.md).
 
-Set up and check the project with two commands. Each installs the Python packages of requirements.txt first (numpy, scipy, pytest) and builds the netlists and the layout it needs.
+Set up and check the project with two commands. Each installs the Python packages of requirements.txt first (numpy, scipy, pytest), `make test` also matplotlib from requirements-plots.txt for its plot test, and each builds the netlists and the layout it needs.
 
 ```
 make bench CORNER=tt    # every transistor bench at one corner, on the extracted array and start-up, in one signoff sim call
