@@ -62,7 +62,7 @@ layout/humbias_startup.tcl draws the start-up in the same style (`make gds`). It
 
 ## Results
 
-The figures below come from the last whole `signoff run signoff/humbias.toml` (@RUN@), with the array and the start-up simulated from their extracted layouts, the control from the flow's gate netlist on the kit's logic cells, each extracted from the kit's own layout, and humbias_tcomp from its schematic. signoff prints every row "on the schematic", because humbias_tcomp is not drawn yet and every run holds it. The verdict of that run is @VERDICT@: every row of the specification, the function rows, the model, the control logic and its flow, and the project's own rows of the start-up and of TCOMP = 1 are met, and its faults check caught all four planted faults of that configuration. signoff/pending lists what is still open: the stretch limit of sigma/mean with TCOMP = 1, and the crossing outside the locked corners where the project's start-up time misses in each mode.
+The figures below come from the last whole `signoff run signoff/humbias.toml` (as `.ci/run` ran it on a clean clone of commit 08868a8 with an empty HOME; the run on the work tree of the same circuit gave the same table, and the line_sensitivity_tcomp row, which that run could not read, the same figures in a run of the line bench alone), with the array and the start-up simulated from their extracted layouts, the control from the flow's gate netlist on the kit's logic cells, each extracted from the kit's own layout, and humbias_tcomp from its schematic. signoff prints every row "on the schematic", because humbias_tcomp is not drawn yet and every run holds it. The verdict of that run is SIGNOFF PASS: every row of the specification, the function rows, the model, the control logic and its flow, and the project's own rows of the start-up and of TCOMP = 1 are met, and its faults check caught all four planted faults of that configuration. signoff/pending lists what is still open: the stretch limit of sigma/mean with TCOMP = 1, and the crossing outside the locked corners where the project's start-up time misses in each mode.
 
 | Row | Limit | TCOMP = 0 | TCOMP = 1 |
 |---|---|---|---|

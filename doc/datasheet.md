@@ -62,7 +62,7 @@ EN, RANGE and TCOMP are static and must sit at a rail. Every output is character
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (@RUN@), on the extracted array and the extracted start-up at the five corners below, with the control simulated from the gate netlist that the OpenROAD flow wrote on the kit's logic cells, each extracted from the kit's own layout, and humbias_tcomp from its schematic. signoff prints every row as "on the schematic", because humbias_tcomp is not drawn yet and every run holds it. Every figure in this section is from transistors. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
+Unless a row says otherwise, the figures come from the last whole sign-off run, `signoff run signoff/humbias.toml` (as `.ci/run` ran it on a clean clone of commit 08868a8 with an empty HOME; the run on the work tree of the same circuit gave the same table, and the line_sensitivity_tcomp row, which that run could not read, the same figures in a run of the line bench alone), on the extracted array and the extracted start-up at the five corners below, with the control simulated from the gate netlist that the OpenROAD flow wrote on the kit's logic cells, each extracted from the kit's own layout, and humbias_tcomp from its schematic. signoff prints every row as "on the schematic", because humbias_tcomp is not drawn yet and every run holds it. Every figure in this section is from transistors. Typical is tt. Min and max are over the five corners, or over the corners and conditions the row names.
 
 | Corner | Process | VDD | Temperature |
 |---|---|---|---|

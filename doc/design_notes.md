@@ -223,3 +223,7 @@ The 30-sample lo run with TCOMP = 1 gave sigma/mean of 2.05, 2.02, 2.08 and 2.24
 ## A row that repeats a row with a reason
 
 The first whole sign-off run with the TCOMP = 1 rows ended SIGNOFF FAIL on one item: line_sensitivity_tcomp was not run, because the line bench sweeps its own supply and never uses {vdd}, and signoff wants a row on such a bench to say so in its reason, as the locked line_sensitivity row does. The row now carries that reason. Every other row was met and the four planted faults were caught (`signoff run signoff/humbias.toml` on the work tree, 49 minutes wall and 230 CPU-minutes with three other jobs on the cores).
+
+## CI with the TCOMP = 1 rows
+
+`.ci/run` on a clean clone of 08868a8 with an empty HOME and nothing else on the 8 cores was green in 30 min 46 s (211 CPU-minutes). The three configurations ended SIGNOFF PASS, and `signoff run signoff/humbias.toml` alone took 27 minutes (spec 1,596 s, faults 90 s). That is 12 minutes more than before the mode and just over the 30 minutes we aim at. Most of the growth is the startup bench with TCOMP = 1: its 1 ms ramps at every corner, and the project's start-up rows at both ends of the supply.
