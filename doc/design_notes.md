@@ -226,4 +226,4 @@ The first whole sign-off run with the TCOMP = 1 rows ended SIGNOFF FAIL on one i
 
 ## CI with the TCOMP = 1 rows
 
-`.ci/run` on a clean clone of 08868a8 with an empty HOME and nothing else on the 8 cores was green in 30 min 46 s (211 CPU-minutes). The three configurations ended SIGNOFF PASS, and `signoff run signoff/humbias.toml` alone took 27 minutes (spec 1,596 s, faults 90 s). That is 12 minutes more than before the mode and just over the 30 minutes we aim at. Most of the growth is the startup bench with TCOMP = 1: its 1 ms ramps at every corner, and the project's start-up rows at both ends of the supply.
+`.ci/run` on a clean clone of 08868a8 with an empty HOME and nothing else on the 8 cores was green in 30 min 46 s (211 CPU-minutes). The three configurations ended SIGNOFF PASS, and `signoff run signoff/humbias.toml` alone took 27 minutes (spec 1,596 s, faults 90 s). That is 12 minutes more than before the mode and just over the 30 minutes we aim at. The mode adds 103 runs of the whole circuit to the 215 runs and commands of TCOMP = 0 (run folders of that CI run): 35 of lo (30 of them mismatch samples), 40 of startup (10 from a 1 ms ramp), 10 each of line and function, 5 of the model and one each of drift, supply and swing.
