@@ -2,7 +2,6 @@ import argparse
 import csv
 import os
 import pathlib
-import re
 import subprocess
 import sys
 import time
@@ -32,8 +31,6 @@ SPREAD_ROW = "hi_spread"
 SPREAD_SAMPLES = 30
 SPREAD_LIMIT_PCT = 1.5
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-RUN_LINE = re.compile(rf"^{BENCH} (?P<where>[\w=. ]+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
 
 
 class AccuracyError(RuntimeError):
@@ -67,37 +64,16 @@ def needed(supplies_of):
 def read_runs(text, supplies_of):
     """Output currents of every lo run, keyed by TCOMP, corner, temperature and supply."""
     runs = {}
-    for line in text.splitlines():
-        if not line.startswith(f"{BENCH} "):
-            continue
-        match = RUN_LINE.match(line)
-        if not match:
-            raise AccuracyError(f"unreadable line: {line}")
-        corner, *settings = match["where"].split()
-        if corner not in supplies_of:
-            raise AccuracyError(f"run at unknown corner {corner}: {line}")
-        at = {"tcomp": None, "temp": None, "vdd": supplies_of[corner]}
-        for setting in settings:
-            name, _, value = setting.partition("=")
-            if name not in at or not NUMBER.fullmatch(value):
-                raise AccuracyError(f"unexpected setting {setting}: {line}")
-            at[name] = float(value)
-        if at["tcomp"] not in MODES or at["temp"] is None:
-            raise AccuracyError(f"run without a TCOMP of 0 or 1 and a temperature: {line}")
+    for line, corner, at, figures in grid.printed_runs(text, BENCH, supplies_of, ("tcomp", "temp"), OUTPUTS,
+                                                       AccuracyError):
+        if at["tcomp"] not in MODES:
+            raise AccuracyError(f"run without a TCOMP of 0 or 1: {line}")
         key = (int(at["tcomp"]), (corner, at["temp"], at["vdd"]))
         if key in runs:
             raise AccuracyError(f"repeated run with TCOMP = {key[0]} at {grid.point_name(key[1])}")
-
-        figures = dict(pair.split("=", 1) for pair in match["figures"].split(", "))
-        missing = [name for name in OUTPUTS if name not in figures]
-        if missing:
-            raise AccuracyError(f"run at {match['where']} printed no {', '.join(missing)}")
-        garbled = [f"{name}={figures[name]}" for name in OUTPUTS if not NUMBER.fullmatch(figures[name])]
-        if garbled:
-            raise AccuracyError(f"run at {match['where']} printed {', '.join(garbled)}")
-        currents = np.array([float(figures[name]) for name in OUTPUTS])
+        currents = np.array([figures[name] for name in OUTPUTS])
         if not np.all(currents > 0.0):
-            raise AccuracyError(f"run at {match['where']} has an output without current: {line}")
+            raise AccuracyError(f"run at {grid.point_name(key[1])} has an output without current: {line}")
         runs[key] = currents
     return runs
 

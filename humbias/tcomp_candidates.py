@@ -63,7 +63,6 @@ COPY_ERRORS = ("gate_error_uv", "drain_error_uv")
 FIGURES = (*(candidate.figure for candidate in CANDIDATES), CORE_UNIT.figure, OUTPUT, *COPY_ERRORS)
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-RUN_LINE = re.compile(rf"^{BENCH} (?P<where>[\w=. ]+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
 
 
 class CandidateError(RuntimeError):
@@ -101,42 +100,52 @@ def point_name(point):
 
 # SIMULATION OUTPUT
 
+def printed_runs(text, bench, supplies_of, settings, names, error):
+    """Corner, settings and named figures of every run that signoff printed for a bench.
+
+    The supply is the corner's own unless the run sets vdd, every setting in settings must be
+    given, and every named figure must be a number."""
+    pattern = re.compile(rf"^{bench} (?P<where>[\w=. ]+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
+    for line in text.splitlines():
+        if not line.startswith(f"{bench} "):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise error(f"unreadable line: {line}")
+        corner, *given = match["where"].split()
+        if corner not in supplies_of:
+            raise error(f"run at unknown corner {corner}: {line}")
+        at = {**dict.fromkeys(settings), "vdd": supplies_of[corner]}
+        for setting in given:
+            name, _, value = setting.partition("=")
+            if name not in at or not NUMBER.fullmatch(value):
+                raise error(f"unexpected setting {setting}: {line}")
+            at[name] = float(value)
+        unset = [name for name in settings if at[name] is None]
+        if unset:
+            raise error(f"run without {', '.join(unset)}: {line}")
+
+        figures = dict(pair.split("=", 1) for pair in match["figures"].split(", "))
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise error(f"run at {match['where']} printed no {', '.join(missing)}")
+        garbled = [f"{name}={figures[name]}" for name in names if not NUMBER.fullmatch(figures[name])]
+        if garbled:
+            raise error(f"run at {match['where']} printed {', '.join(garbled)}")
+        yield line, corner, at, {name: float(figures[name]) for name in names}
+
+
 def read_runs(text, supplies_of):
     """Figures of every run of the bench, keyed by corner, temperature and supply."""
     runs = {}
-    for line in text.splitlines():
-        if not line.startswith(f"{BENCH} "):
-            continue
-        match = RUN_LINE.match(line)
-        if not match:
-            raise CandidateError(f"unreadable line: {line}")
-        corner, *settings = match["where"].split()
-        if corner not in supplies_of:
-            raise CandidateError(f"run at unknown corner {corner}: {line}")
-        at = {"temp": None, "vdd": supplies_of[corner]}
-        for setting in settings:
-            name, _, value = setting.partition("=")
-            if name not in at or not NUMBER.fullmatch(value):
-                raise CandidateError(f"unexpected setting {setting}: {line}")
-            at[name] = float(value)
-        if at["temp"] is None:
-            raise CandidateError(f"run without a temperature: {line}")
+    for _, corner, at, values in printed_runs(text, BENCH, supplies_of, ("temp",), FIGURES, CandidateError):
         point = (corner, at["temp"], at["vdd"])
         if point in runs:
             raise CandidateError(f"repeated run at {point_name(point)}")
-
-        figures = dict(pair.split("=", 1) for pair in match["figures"].split(", "))
-        missing = [name for name in FIGURES if name not in figures]
-        if missing:
-            raise CandidateError(f"run at {point_name(point)} printed no {', '.join(missing)}")
-        garbled = [f"{name}={figures[name]}" for name in FIGURES if not NUMBER.fullmatch(figures[name])]
-        if garbled:
-            raise CandidateError(f"run at {point_name(point)} printed {', '.join(garbled)}")
-        values = {name: float(figures[name]) for name in FIGURES}
         # A copy that differs from its core net means the source sensed another node.
         for name in COPY_ERRORS:
             if abs(values[name]) > COPY_ERROR_UV:
-                raise CandidateError(f"run at {point_name(point)}: {name}={figures[name]}")
+                raise CandidateError(f"run at {point_name(point)}: {name}={values[name]:g}")
         currents = [name for name in FIGURES if name not in COPY_ERRORS and values[name] <= 0.0]
         if currents:
             raise CandidateError(f"run at {point_name(point)}: no current in {', '.join(currents)}")
