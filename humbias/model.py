@@ -234,23 +234,28 @@ def instance_line(name, nodes, draws=None):
 
 # SCHEMATIC SIZES
 
-def schematic_device(path, name):
-    """W, L and instance count of a device in an xschem schematic."""
+def schematic_block(path, name):
+    """Property text of a device in an xschem schematic, and its instance count."""
     text = pathlib.Path(path).read_text()
     match = re.search(r"\{name=" + re.escape(name) + r"(?:\[(\d+):(\d+)\])?\s(.*?)\}", text, re.S)
     if not match:
         raise ModelError(f"{path} has no device {name}")
-    fields = dict(re.findall(r"^(W|L)=(\S+)$", match.group(3), re.M))
+    count = abs(int(match.group(1)) - int(match.group(2))) + 1 if match.group(1) else 1
+    return match.group(3), count
+
+
+def schematic_device(path, name):
+    """W, L and instance count of a device in an xschem schematic."""
+    block, count = schematic_block(path, name)
+    fields = dict(re.findall(r"^(W|L)=(\S+)$", block, re.M))
     if set(fields) != {"W", "L"}:
         raise ModelError(f"{name} in {path} has no plain W and L")
-    count = abs(int(match.group(1)) - int(match.group(2))) + 1 if match.group(1) else 1
     return float(fields["W"]), float(fields["L"]), count
 
 
 def schematic_model(path, name):
-    text = pathlib.Path(path).read_text()
-    match = re.search(r"\{name=" + re.escape(name) + r"(?:\[\d+:\d+\])?\s(.*?)\}", text, re.S)
-    model = re.search(r"^model=(\S+)$", match.group(1), re.M) if match else None
+    block, _ = schematic_block(path, name)
+    model = re.search(r"^model=(\S+)$", block, re.M)
     if not model:
         raise ModelError(f"{path} has no device {name} with a model")
     return model.group(1)
