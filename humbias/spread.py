@@ -30,9 +30,6 @@ SENSE_LINE = re.compile(rf"^\s*v(\d+)_(\d)#branch\s*=\s*({model.NUMBER})\s*$", r
 # operating points of the spread deck, as (TCOMP, RANGE)
 POINTS = ((0, "low"), (0, "high"), (1, "low"))
 POINT_LINE = re.compile(r"^tcomp (\d) range (low|high)$")
-# Rows with at = {tcomp = [1]} make every lo and model run of signoff/humbias.toml cover TCOMP = 1
-# as well, so one call gives both modes.
-TCOMP_HIGH = re.compile(r"\btcomp=1(?:\.0*)?(?=[\s,;:]|$)")
 
 
 class SpreadError(RuntimeError):
@@ -95,7 +92,7 @@ def transistor_sigmas(text, count=TRANSISTOR_SAMPLES, tcomp=0):
         match = re.match(rf"({model.NUMBER}) .*sigma/mean of (\d+) samples", detail or "")
         if not match:
             raise SpreadError(f"no sigma/mean of output {index} with TCOMP = {tcomp} in:\n{text}")
-        if bool(TCOMP_HIGH.search(detail)) != bool(tcomp):
+        if bool(records.TCOMP_HIGH.search(detail)) != bool(tcomp):
             raise SpreadError(f"output {index} was not run with TCOMP = {tcomp}: {detail}")
         if int(match.group(2)) != count:
             raise SpreadError(f"output {index} has {match.group(2)} samples, expected {count}")
@@ -119,7 +116,7 @@ def transistor_spreads(values_csv, count=TRANSISTOR_SAMPLES):
 def model_parameters(text, tcomp=0):
     """i_sq, ls and g_out that the model bench printed at tt, and with TCOMP = 1 dvt and n_x."""
     found = [(where, figures) for where, figures in records.figure_lines(text, "model")
-             if bool(TCOMP_HIGH.search(where)) == bool(tcomp)]
+             if bool(records.TCOMP_HIGH.search(where)) == bool(tcomp)]
     if len(found) != 1:
         raise SpreadError(f"expected one model run with TCOMP = {tcomp}, found {len(found)}")
     where, figures = found[0]
