@@ -18,6 +18,7 @@ COMPILED = ROOT / "build" / "model" / "humbias.osdi"
 HARNESS = ROOT / "benches" / "humbias_harness.spice"
 PINS = ROOT / "benches" / "humbias_pins.spice"
 LO_BENCH = ROOT / "benches" / "lo.sp"
+CORE = ROOT / "xschem" / "humbias_core.sch"
 OUTBANK = ROOT / "xschem" / "humbias_outbank.sch"
 MIRROR = ROOT / "xschem" / "humbias_mirror.sch"
 BRANCH = ROOT / "xschem" / "humbias_tcomp.sch"
@@ -77,17 +78,43 @@ def drawn_core(units):
     return {"K": K, "M": M, "D": D, "k1": k1, "k2": k2, "if2": acm.solve_if2(K, M, D)}
 
 
+def drawn_multipliers(units):
+    """Area multiplier of each device as its schematic draws it, over the sizing tool's unit count.
+
+    The sizing tool may write a point that the schematics do not draw yet, and the model follows
+    what is drawn."""
+    counts, mirror, pmos = units["core_counts"], units["mirror_counts"], units["pmos_unit"]
+    drawn = {
+        "m1": (schematic_device(CORE, "M1")[2], counts["m1"]),
+        "m3": (schematic_device(CORE, "M3")[2], counts["m3"]),
+        "m4": (schematic_device(CORE, "M4")[2], counts["m4"]),
+        "group_a": (schematic_device(OUTBANK, "MA0")[2], mirror["group_a_per_output"] * pmos["segments"]),
+        "feed": (schematic_device(BRANCH, "MRA")[2], size.FEED_UNITS),
+    }
+    multipliers = {}
+    for name, (count, base) in drawn.items():
+        multiplier, rest = divmod(count, base)
+        if rest or multiplier < 1 or math.isqrt(multiplier) ** 2 != multiplier:
+            raise ModelError(f"{name} is drawn as {count} units against {base}, which is no square multiple")
+        multipliers[name] = multiplier
+    return multipliers
+
+
 def model_constants(units):
     """Every model parameter that does not depend on the corner."""
     try:
         unit = units["nmos_unit"]
         counts = units["core_counts"]
-        area = units["core_area_um2"]
         sens = units["sensitivity"]
         sigma = units["mismatch_pct"]
         pmos = units["pmos_unit"]
         mirror = units["mirror_counts"]
         core = drawn_core(units)
+        drawn = drawn_multipliers(units)
+        design = size.design_from_units(units)
+        area = {name: counts[name] * drawn.get(name, 1) * unit["area_um2"] for name in ("m1", "m2", "m3", "m4")}
+        gm_id = pmos["gm_id_per_v"] * 1e-3  # per mV
+        group_a_area = mirror["group_a_per_output"] * drawn["group_a"] * pmos["area_um2"]
         return {
             "r_core": unit["mobility_ratio"],
             "s2": counts["m2"] * unit["w_um"] / unit["l_um"],
@@ -95,14 +122,15 @@ def model_constants(units):
             "ref_units": mirror["branch2_diode"],
             "k1": core["k1"],
             "k2": core["k2"],
-            "tau0": units["startup_low_range"]["tau0_us"] * 1e-6,
+            "tau0": size.startup_lag(design["pmos"], design["mirror"], design["i_ref"], drawn)["tau0_us"] * 1e-6,
             "s_dvth12": sens["dvth12_pct_per_mv"],
             "sigma_dvth12": size.pair_sigma(size.AVT_NFET, area["m1"], area["m2"]),
             "s_dvth34": sens["dvth34_pct_per_mv"],
             "sigma_dvth34": size.pair_sigma(size.AVT_NFET, area["m3"], area["m4"]),
             "sigma_k1": sigma["k1"],
             "sigma_k2": sigma["k2"],
-            "sigma_unit": sigma["output_unit"],
+            "sigma_unit": 100.0 * gm_id * size.pair_sigma(size.AVT_PFET, group_a_area,
+                                                         mirror["branch2_diode"] * pmos["area_um2"]),
             "group_a": mirror["group_a_per_output"],
             "group_b": mirror["group_b_per_output"],
             "v_supply_nom": SUPPLY_NOMINAL,
@@ -112,13 +140,13 @@ def model_constants(units):
             "pmos_segments": pmos["segments"],
             "nmos_w": unit["w_um"],
             "nmos_l": unit["l_um"],
-            **branch_constants(units),
+            **branch_constants(units, group_a_area),
         }
     except KeyError as error:
         raise ModelError(f"design file lacks {error}") from error
 
 
-def branch_constants(units):
+def branch_constants(units, group_a_area):
     """Counts, sizes and mismatch of the compensated branch, read from its schematic."""
     pmos, mirror = units["pmos_unit"], units["mirror_counts"]
     diode = mirror["branch2_diode"]
@@ -156,8 +184,7 @@ def branch_constants(units):
         "sigma_vt_rn": size.AVT_NFET / math.sqrt(replica * replica_w * replica_l),
         "sigma_vt_x": size.AVT_NFET / math.sqrt(x_count * x_w * x_l),
         "sigma_blend": 100.0 * gm_id * size.pair_sigma(size.AVT_PFET, blend * pmos_area, diode * pmos_area),
-        "sigma_unit_tc": 100.0 * gm_id * size.pair_sigma(
-            size.AVT_PFET, mirror["group_a_per_output"] * pmos_area, vbpt * pmos_area),
+        "sigma_unit_tc": 100.0 * gm_id * size.pair_sigma(size.AVT_PFET, group_a_area, vbpt * pmos_area),
         "replica_w": replica_w,
         "replica_l": replica_l,
         "x_w": x_w,

@@ -9,7 +9,8 @@ import sys
 import numpy as np
 
 from humbias import acm
-from humbias.kit import CORE_RUN, DEFAULT_KIT, Kit, KitError, characterise_core, characterise_unit, record_core
+from humbias.kit import (CORE_RUN, DEFAULT_KIT, MODEL_LIBRARY, Kit, KitError, characterise_core, characterise_unit,
+                         pdk_root, record_core, run_ngspice)
 
 COMMAND = "make size TARGET={target}"
 
@@ -42,6 +43,24 @@ GROUP_B = 9
 VBC_UNITS = 1
 SENSE_NA = 50.0  # start-up sense after release, budget figure
 SATURATED_GATE = 0.5  # share of Cox W L that a saturated unit puts on VBP
+
+# COMPENSATED BRANCH, FROM THE CANDIDATE RUN
+FEED_UNITS = 7  # mirror units on VBPR into the replica
+BLEND_UNITS = 7
+VBPT_UNITS = 8
+REPLICA_UNITS = 3  # core NMOS units of the replica diode on GR
+X_UNITS = 9
+X_LENGTH = 8.0  # um, at the core unit's width
+
+# AREA MULTIPLIERS
+# A multiplied device takes each of its units as a square of units, S in series by S in parallel,
+# so every segment keeps the unit's geometry and the device keeps its W/L and current.
+MULTIPLIED = ("m1", "m3", "m4", "group_a", "feed")
+# The point that the start-up record chose (make startup-record): one output near 0.8% with TCOMP = 0.
+# The feed stays at one, because the start-up missed with it at four in every variant tried.
+MULTIPLIERS = {"m1": 4, "m3": 4, "m4": 4, "group_a": 4, "feed": 1}
+UNITY = dict.fromkeys(MULTIPLIED, 1)
+X_RUN = "build/kit_x"
 
 # KIT MISMATCH, Vth only
 AVT_NFET = 3.356  # mV um
@@ -100,6 +119,29 @@ def counts(text):
     return _values(text, int)
 
 
+def multiplier(text):
+    """DEVICE=N with N a square, or DEVICE=SxP with S in series by P in parallel and S = P."""
+    name, _, value = text.partition("=")
+    name = name.strip().lower()
+    if name not in MULTIPLIED:
+        raise argparse.ArgumentTypeError(f"bad multiplier {text!r}, the devices are {', '.join(MULTIPLIED)}")
+    match = re.fullmatch(r"\s*(\d+)\s*(?:x\s*(\d+)\s*)?", value)
+    if not match or int(match.group(1)) < 1 or (match.group(2) and int(match.group(2)) < 1):
+        raise argparse.ArgumentTypeError(f"bad multiplier {text!r}, expected a whole number such as 4 or 2x2")
+    if match.group(2):
+        series, parallel = int(match.group(1)), int(match.group(2))
+        if series != parallel:
+            raise argparse.ArgumentTypeError(
+                f"multiplier {text!r} puts {series} in series by {parallel} in parallel, which changes "
+                f"the W/L of every unit by {series}/{parallel}")
+        return name, series * parallel
+    count = int(match.group(1))
+    if math.isqrt(count) ** 2 != count:
+        raise argparse.ArgumentTypeError(
+            f"multiplier {text!r} is not a square: only 1, 4, 9 and so on keep the units' W/L")
+    return name, count
+
+
 def reals(text):
     return _values(text, float)
 
@@ -128,6 +170,9 @@ def build_parser():
                         help="core simulations allowed to bring I_REF within 1%% of its target, "
                              "0 sizes from the core rows of the kit file without simulating")
     parser.add_argument("--core-run", default=str(CORE_RUN), help="run folder of the core simulations")
+    parser.add_argument("--multiplier", type=multiplier, action="append", default=[], metavar="DEVICE=N",
+                        help=f"area multiplier of one of {', '.join(MULTIPLIED)}, a square (4) or S by S "
+                             "in series by parallel (2x2)")
     return parser
 
 
@@ -219,20 +264,8 @@ def evaluate(kit, options, n1, n2, n3, n4, specific=None):
     pmos = pmos_unit(kit, target)
     mirror = mirror_counts(k1, k2)
 
-    # MISMATCH, ONE SIGMA IN PERCENT
-    gm_id = pmos["gm_id_per_v"] * 1e-3  # per mV
-    pmos_area = pmos["area_um2"]
-    contributions = {
-        "dvth12": abs(sens["dvth12_pct_per_mv"]) * pair_sigma(AVT_NFET, areas["m1"], areas["m2"]),
-        "dvth34": abs(sens["dvth34_pct_per_mv"]) * pair_sigma(AVT_NFET, areas["m3"], areas["m4"]),
-        "k2": abs(sens["k2"]) * 100.0 * gm_id * pair_sigma(
-            AVT_PFET, mirror["branch1"] * pmos_area, mirror["branch2"] * pmos_area),
-        "k1": abs(sens["k1"]) * 100.0 * gm_id * pair_sigma(
-            AVT_PFET, mirror["branch3"] * pmos_area, mirror["branch2"] * pmos_area),
-    }
-    core_rss = math.sqrt(sum(value ** 2 for value in contributions.values()))
-    core_worst = sum(contributions.values())
-    output_unit = 100.0 * gm_id * pair_sigma(AVT_PFET, GROUP_A * pmos_area, REF_UNITS * pmos_area)
+    terms = device_terms(sens, area, {"m1": n1, "m2": n2, "m3": n3, "m4": n4}, pmos, mirror, UNITY)
+    totals = core_totals(terms)
 
     # SUPPLY AT HIGH RANGE
     unit_current = i_ref / REF_UNITS
@@ -243,22 +276,6 @@ def evaluate(kit, options, n1, n2, n3, n4, specific=None):
         "sense_na": SENSE_NA,
     }
     supply["total_na"] = sum(supply.values())
-
-    # START-UP TIME CONSTANT OF VBP AT LOW RANGE
-    unit_gate = acm.COX_PFET * pmos_area * 1e-12
-    saturated = (mirror["branch1"] + mirror["branch2"] + mirror["branch3"]
-                 + OUTPUTS * GROUP_A + VBC_UNITS)
-    triode = OUTPUTS * GROUP_B
-    c_vbp = SATURATED_GATE * unit_gate * saturated + unit_gate * triode
-    gm = pmos["gm_id_per_v"] * i_ref
-    startup = {
-        "saturated_units": saturated,
-        "triode_units": triode,
-        "c_vbp_pf": c_vbp * 1e12,
-        "gm_us": gm * 1e6,
-        "gm_acm_us": pmos["gm_id_acm_per_v"] * i_ref * 1e6,
-        "tau0_us": c_vbp / gm * 1e6,
-    }
 
     return {
         "K": K, "M": M, "D": D, "k1": k1, "k2": k2,
@@ -276,14 +293,202 @@ def evaluate(kit, options, n1, n2, n3, n4, specific=None):
         "worst_sensitivity": acm.worst_sensitivity(sens),
         "afm_units": acm.figure_of_merit_units(K, M, D, k1, k2),
         "afm": acm.area_figure_of_merit(K, M, D, k1, k2, if2),
-        "mismatch": contributions,
-        "core_rss": core_rss,
-        "core_worst": core_worst,
-        "output_unit": output_unit,
-        "output_low": math.sqrt(core_rss ** 2 + output_unit ** 2),
+        "multipliers": dict(UNITY),
+        "terms": terms,
+        **totals,
         "supply": supply,
-        "startup": startup,
+        "startup": startup_lag(pmos, mirror, i_ref, UNITY),
     }, None
+
+
+def startup_lag(pmos, mirror, i_ref, multipliers):
+    """Time constant of VBP at low range, with group A among the saturated units."""
+    unit_gate = acm.COX_PFET * pmos["area_um2"] * 1e-12
+    saturated = (mirror["branch1"] + mirror["branch2"] + mirror["branch3"]
+                 + OUTPUTS * mirror["group_a"] * multipliers["group_a"] + VBC_UNITS)
+    triode = OUTPUTS * mirror["group_b"]
+    c_vbp = SATURATED_GATE * unit_gate * saturated + unit_gate * triode
+    gm = pmos["gm_id_per_v"] * i_ref
+    return {
+        "saturated_units": saturated,
+        "triode_units": triode,
+        "c_vbp_pf": c_vbp * 1e12,
+        "gm_us": gm * 1e6,
+        "gm_acm_us": pmos["gm_id_acm_per_v"] * i_ref * 1e6,
+        "tau0_us": c_vbp / gm * 1e6,
+    }
+
+
+# MISMATCH, ONE SIGMA IN PERCENT
+# Each term is the output's error from one device's threshold alone. The sensitivities and the
+# PMOS gm/ID do not move with a multiplier, only the device's area does.
+
+def device_terms(sens, unit_area, n, pmos, mirror, multipliers):
+    gm_id = pmos["gm_id_per_v"] * 1e-3  # per mV
+    pmos_area = pmos["area_um2"]
+    dvth12, dvth34 = abs(sens["dvth12_pct_per_mv"]), abs(sens["dvth34_pct_per_mv"])
+
+    def nmos(units):
+        return AVT_NFET / math.sqrt(units * unit_area)
+
+    def mirror_unit(units):
+        return 100.0 * gm_id * AVT_PFET / math.sqrt(units * pmos_area)
+
+    return {
+        "m1": dvth12 * nmos(n["m1"] * multipliers["m1"]),
+        "m2": dvth12 * nmos(n["m2"]),
+        "m3": dvth34 * nmos(n["m3"] * multipliers["m3"]),
+        "m4": dvth34 * nmos(n["m4"] * multipliers["m4"]),
+        "k2": abs(sens["k2"]) * 100.0 * gm_id * pair_sigma(
+            AVT_PFET, mirror["branch1"] * pmos_area, mirror["branch2"] * pmos_area),
+        "k1": abs(sens["k1"]) * 100.0 * gm_id * pair_sigma(
+            AVT_PFET, mirror["branch3"] * pmos_area, mirror["branch2"] * pmos_area),
+        "group_a": mirror_unit(mirror["group_a"] * multipliers["group_a"]),
+        "diode": mirror_unit(mirror["branch2"]),
+    }
+
+
+def core_totals(terms):
+    pairs = {
+        "dvth12": math.hypot(terms["m1"], terms["m2"]),
+        "dvth34": math.hypot(terms["m3"], terms["m4"]),
+        "k2": terms["k2"],
+        "k1": terms["k1"],
+    }
+    core_rss = math.sqrt(sum(value ** 2 for value in pairs.values()))
+    output_unit = math.hypot(terms["group_a"], terms["diode"])
+    return {
+        "mismatch": pairs,
+        "core_rss": core_rss,
+        "core_worst": sum(pairs.values()),
+        "output_unit": output_unit,
+        "output_low": math.hypot(core_rss, output_unit),
+    }
+
+
+def branch_terms(weights, n_x, vt, nmos, pmos, multipliers):
+    """The compensated branch's terms as the model weighs them, each by its share of I_T."""
+    gm_id = pmos["gm_id_per_v"] * 1e-3
+    pmos_area = pmos["area_um2"]
+    threshold = 0.1 / (n_x * vt)  # percent of current per mV in weak inversion
+
+    def mirror_unit(units):
+        return 100.0 * gm_id * AVT_PFET / math.sqrt(units * pmos_area)
+
+    return {
+        "feed": weights["x"] * mirror_unit(FEED_UNITS * multipliers["feed"]),
+        "feed_diode": weights["x"] * mirror_unit(REF_UNITS),
+        "replica": weights["x"] * threshold * AVT_NFET / math.sqrt(REPLICA_UNITS * nmos["area_um2"]),
+        "x": weights["x"] * threshold * AVT_NFET / math.sqrt(X_UNITS * nmos["w_um"] * X_LENGTH),
+        "blend": weights["blend"] * mirror_unit(BLEND_UNITS),
+        "blend_diode": weights["blend"] * mirror_unit(REF_UNITS),
+    }
+
+
+# MULTIPLIED POINT
+
+def gate_areas(design, multipliers):
+    """Gate area in um2 on each node that the start-up moves, and what the multipliers add to it."""
+    n, unit, pmos = design["n"], design["nmos"]["area_um2"], design["pmos"]["area_um2"]
+    mirror = design["mirror"]
+    groups = {
+        "g1": [(n["m1"] * unit, "m1"), (n["m2"] * unit, None)],
+        "d3": [(n["m3"] * unit, "m3"), (n["m4"] * unit, "m4")],
+        "vbo": [(OUTPUTS * mirror["group_a"] * pmos, "group_a"), (OUTPUTS * mirror["group_b"] * pmos, None)],
+        "vbpr": [(FEED_UNITS * pmos, "feed"), (BLEND_UNITS * pmos, None)],
+        "gr": [(REPLICA_UNITS * unit, None), (X_UNITS * design["nmos"]["w_um"] * X_LENGTH, None)],
+    }
+    areas = {}
+    for node, parts in groups.items():
+        areas[node] = sum(area * (multipliers[name] if name else 1) for area, name in parts)
+        areas[f"{node}_added"] = sum(area * (multipliers[name] - 1) for area, name in parts if name)
+    # X's gate line must form no later than G1, so GR may carry at most G1's area per nA (R30)
+    unit_current = design["i_ref"] / REF_UNITS
+    areas["g1_per_na"] = areas["g1"] / (mirror["branch1"] * unit_current * 1e9)
+    areas["gr_per_na"] = areas["gr"] / (FEED_UNITS * unit_current * 1e9)
+    return areas
+
+
+def multiply(design, multipliers, branch=None):
+    """The design with each multiplied device at its area, and its terms in both modes.
+
+    branch holds the shares of X and the blend in I_T and X's slope factor at tt, or None."""
+    n, unit = design["n"], design["nmos"]["area_um2"]
+    terms = device_terms(design["sens"], unit, n, design["pmos"], design["mirror"], multipliers)
+    point = {
+        **design,
+        "multipliers": dict(multipliers),
+        "areas": {"m1": n["m1"] * multipliers["m1"] * unit, "m2": n["m2"] * unit,
+                  "m3": n["m3"] * multipliers["m3"] * unit, "m4": n["m4"] * multipliers["m4"] * unit},
+        "terms": terms,
+        **core_totals(terms),
+        "startup": startup_lag(design["pmos"], design["mirror"], design["i_ref"], multipliers),
+        "gate_areas": gate_areas(design, multipliers),
+        "branch": None,
+    }
+    if branch:
+        pieces = branch_terms(branch["weights"], branch["n_x"], branch["vt"], design["nmos"], design["pmos"],
+                              multipliers)
+        vbpt = 100.0 * design["pmos"]["gm_id_per_v"] * 1e-3 * AVT_PFET / math.sqrt(
+            VBPT_UNITS * design["pmos"]["area_um2"])
+        total = math.sqrt(sum(value ** 2 for value in pieces.values()))
+        unit_tc = math.hypot(terms["group_a"], vbpt)
+        point["branch"] = {
+            **branch,
+            "terms": {**pieces, "vbpt_diode": vbpt},
+            "branch_rss": total,
+            "output_unit": unit_tc,
+            "output_low": math.sqrt(point["core_rss"] ** 2 + total ** 2 + unit_tc ** 2),
+        }
+    return point
+
+
+def design_from_units(units):
+    """The part of a design that multiply() takes, from a file that this tool wrote."""
+    mirror = units["mirror_counts"]
+    return {
+        "n": {name: units["core_counts"][name] for name in ("m1", "m2", "m3", "m4")},
+        "nmos": units["nmos_unit"], "pmos": units["pmos_unit"], "sens": units["sensitivity"],
+        "i_ref": units["core"]["i_ref_na"] * 1e-9,
+        "mirror": {"branch1": mirror["branch1"], "branch2": mirror["branch2_diode"], "branch3": mirror["branch3"],
+                   "group_a": mirror["group_a_per_output"], "group_b": mirror["group_b_per_output"]},
+    }
+
+
+def branch_shares(design, folder, celsius):
+    """Shares of X and the blend in I_T at tt, from one X unit beside one core unit, as the model bench
+    fits them at every corner."""
+    from humbias import model  # model imports this module
+
+    vt = acm.thermal_voltage(celsius)
+    nmos = design["nmos"]
+    constants = {"x_drain": design["core_sim"]["vds1_v"], "replica_w": nmos["w_um"], "replica_l": nmos["l_um"],
+                 "x_w": nmos["w_um"], "x_l": X_LENGTH}
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    header = folder / "header.spice"
+    header.write_text(f".lib {pdk_root() / MODEL_LIBRARY} tt\n.temp {celsius:g}\n")
+    run_ngspice(model.x_unit_deck(folder, header.resolve(), constants), "xunit.dat", 300)
+    unit_current = design["i_ref"] / REF_UNITS
+    fit = model.fit_x_unit(*model.read_x_sweep(folder / "xunit.dat"), nmos["w_um"] / nmos["l_um"],
+                           nmos["w_um"] / X_LENGTH, FEED_UNITS * unit_current / REPLICA_UNITS, vt)
+    s2 = design["n"]["m2"] * nmos["w_um"] / nmos["l_um"]
+    currents = model.branch_currents({
+        "i_sq": design["i_ref"] / (s2 * design["if2"]), "r_core": 1.0, "s2": s2, "if2": design["if2"],
+        "ref_units": REF_UNITS, "rp_units": FEED_UNITS, "rn_units": REPLICA_UNITS,
+        "x_ratio": nmos["l_um"] / X_LENGTH, "dvt": fit["dvt"], "n_x": fit["n_x"],
+        "blend_units": BLEND_UNITS, "x_units": X_UNITS, "vbpt_units": VBPT_UNITS}, vt)
+    if currents["total"] <= 0.0:
+        raise SizingError(f"the blend leaves no current at VBPT (I_T = {currents['total']:.4g} A)")
+    return {
+        "weights": {"x": X_UNITS * currents["x"] / currents["total"],
+                    "blend": currents["blend"] / currents["total"]},
+        "n_x": fit["n_x"],
+        "dvt_mv": fit["dvt"] * 1e3,
+        "i_t_na": currents["total"] * 1e9,
+        "vt": vt,
+    }
 
 
 # CORE CLOSURE
@@ -461,6 +666,11 @@ def write_design(path, design, options, target_text, grid_size, feasible, skippe
         "afm_units": design["afm_units"],
         "afm": design["afm"],
     })
+    multipliers = design["multipliers"]
+    lines += _section("multipliers", {
+        **multipliers,
+        **{f"{name}_square": f"{math.isqrt(value)} by {math.isqrt(value)}" for name, value in multipliers.items()},
+    })
     lines += _section("core_area_um2", design["areas"])
     lines += _section("pmos_unit", {
         "w_um": pmos["w_um"], "segment_l_um": pmos["segment_l_um"], "segments": pmos["segments"],
@@ -487,6 +697,22 @@ def write_design(path, design, options, target_text, grid_size, feasible, skippe
         "output_unit": design["output_unit"],
         "output_low_range": design["output_low"],
     })
+    lines += _section("device_terms_pct", design["terms"])
+    branch = design.get("branch")
+    if branch:
+        lines += _section("compensated_branch", {
+            "weight_x": branch["weights"]["x"], "weight_blend": branch["weights"]["blend"],
+            "n_x": branch["n_x"], "vt_v": branch["vt"], "dvt_mv": branch["dvt_mv"], "i_t_na": branch["i_t_na"],
+            "feed_units": FEED_UNITS, "blend_units": BLEND_UNITS, "vbpt_units": VBPT_UNITS,
+            "replica_units": REPLICA_UNITS, "x_units": X_UNITS, "x_l_um": X_LENGTH,
+        })
+        lines += _section("compensated_branch_pct", {
+            **branch["terms"],
+            "branch_rss": branch["branch_rss"],
+            "output_unit": branch["output_unit"],
+            "output_low_range": branch["output_low"],
+        })
+    lines += _section("gate_area_um2", design["gate_areas"])
     lines += _section("supply_high_range", design["supply"])
     lines += _section("startup_low_range", design["startup"])
     lines += _section("sweep", {
@@ -613,6 +839,19 @@ def run_counts(options, kit, target_text):
         return fail(str(error))
     # The model scales the core from this I_SQ of the unit, extracted at every corner the same way
     final["nmos"]["i_sq_mobility_na"] = float(unit["i_sq_mobility_na"])
+
+    # The counts are chosen at unit area, and the multipliers then give area where the terms ask for it
+    branch = None
+    if final.get("core_sim"):
+        try:
+            branch = branch_shares(final, X_RUN, kit.celsius)
+        except (SizingError, KitError) as error:
+            return fail(str(error))
+        except RuntimeError as error:  # the model's own errors
+            return fail(f"X unit run: {error}")
+    else:
+        print("compensated branch left out: its X unit run needs M1's drain voltage from a core run")
+    final = multiply(final, {**MULTIPLIERS, **dict(options.multiplier)}, branch)
     _print_design(final)
     if options.out:
         write_design(options.out, final, options, target_text, len(grid), feasible, skipped, options.kit)
@@ -642,8 +881,16 @@ def _print_design(design):
     print(f"  PMOS unit W = {pmos['w_um']:.2f} um, {pmos['segments']} x L = {pmos['segment_l_um']:.0f} um, "
           f"gm/ID = {pmos['gm_id_per_v']:.2f} /V")
     print(f"  area figure of merit {design['afm']:.3g} ({design['afm_units']:.4g} units with M1 as one)")
+    multipliers = design["multipliers"]
+    print("  area multipliers " + ", ".join(f"{name} {value}" for name, value in multipliers.items()))
     print(f"  mismatch core {design['core_rss']:.2f} % rss, {design['core_worst']:.2f} % worst case; "
-          f"one output at low range {design['output_low']:.2f} %")
+          f"one output at low range {design['output_low']:.2f} % with TCOMP = 0")
+    if design.get("branch"):
+        print(f"  compensated branch {design['branch']['branch_rss']:.2f} %, one output at low range "
+              f"{design['branch']['output_low']:.2f} % with TCOMP = 1")
+    areas = design["gate_areas"]
+    print("  gate area added " + ", ".join(f"{node.upper()} {areas[node + '_added']:.0f} um2"
+                                           for node in ("g1", "d3", "vbo", "vbpr", "gr")))
     print(f"  supply {design['supply']['total_na']:.0f} nA at high range, "
           f"tau0 {design['startup']['tau0_us']:.1f} us (C(VBP) {design['startup']['c_vbp_pf']:.1f} pF)")
 

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from humbias import model, spread
+from humbias import model, size, spread
 
 # FIT OF LS AND G_OUT
 
@@ -112,10 +112,35 @@ def test_drawn_core_refuses_a_count_that_disagrees_with_the_sizing():
         model.drawn_core(units)
 
 
-def test_model_sigmas_match_the_sizing_tool():
+def test_model_sigmas_match_the_sizing_tool_at_the_drawn_multipliers():
     units = model.load_units()
     constants = model.model_constants(units)
-    assert model.core_sigma_pct(constants) == pytest.approx(units["mismatch_pct"]["core_rss"], rel=1e-4)
+    design = size.design_from_units(units)
+    terms = size.device_terms(design["sens"], design["nmos"]["area_um2"], design["n"], design["pmos"],
+                              design["mirror"], model.drawn_multipliers(units))
+    totals = size.core_totals(terms)
+    assert model.core_sigma_pct(constants) == pytest.approx(totals["core_rss"], rel=1e-4)
+    assert constants["sigma_unit"] == pytest.approx(totals["output_unit"], rel=1e-4)
+
+
+def test_drawn_multipliers_follow_the_schematics(tmp_path, monkeypatch):
+    units = model.load_units()
+    assert model.drawn_multipliers(units) == dict.fromkeys(size.MULTIPLIED, 1)
+    text = model.CORE.read_text()
+    for count, expected in ((20, 4), (45, 9)):
+        changed = tmp_path / f"core_{count}.sch"
+        changed.write_text(text.replace("name=M1[4:0]", f"name=M1[{count - 1}:0]"))
+        monkeypatch.setattr(model, "CORE", changed)
+        assert model.drawn_multipliers(units)["m1"] == expected
+
+
+@pytest.mark.parametrize("count", [10, 7, 4])
+def test_drawn_multiplier_that_is_no_square_multiple_fails(tmp_path, monkeypatch, count):
+    changed = tmp_path / "core.sch"
+    changed.write_text(model.CORE.read_text().replace("name=M1[4:0]", f"name=M1[{count - 1}:0]"))
+    monkeypatch.setattr(model, "CORE", changed)
+    with pytest.raises(model.ModelError):
+        model.drawn_multipliers(model.load_units())
 
 
 def test_decks_take_the_lo_bench_and_the_harness_as_they_are():
@@ -216,7 +241,7 @@ def test_branch_units_that_do_not_pair_or_change_flavour_fail(tmp_path, monkeypa
         changed.write_text(text.replace(old, new))
         monkeypatch.setattr(model, "BRANCH", changed)
         with pytest.raises(model.ModelError):
-            model.branch_constants(units)
+            model.branch_constants(units, 105.2)
 
 
 def test_model_card_of_the_compensated_mode_needs_the_fit():

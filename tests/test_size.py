@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import shutil
@@ -259,3 +260,91 @@ def test_core_simulation_gives_the_committed_reference(tmp_path):
     assert result["i_ref"] / (s2 * core["if2"]) * 1e9 == pytest.approx(unit["i_sq_core_na"], rel=1e-3)
     assert (tmp_path / "core.spice").read_text().count("sky130_fd_pr__nfet_01v8 ") == sum(
         counts[name] for name in ("m1", "m2", "m3", "m4"))
+
+
+# AREA MULTIPLIERS
+
+def _committed_design():
+    design = size.design_from_units(tomllib.loads(UNITS.read_text()))
+    return design, {"weights": {"x": 1.9, "blend": 0.9}, "n_x": 1.57, "vt": 0.0259, "dvt_mv": 10.0, "i_t_na": 156.0}
+
+
+@pytest.mark.parametrize("device", size.MULTIPLIED)
+def test_multiplier_of_four_halves_its_term(device):
+    design, branch = _committed_design()
+    term = {"m1": "m1", "m3": "m3", "m4": "m4", "group_a": "group_a", "feed": "feed"}[device]
+
+    def terms(multipliers):
+        point = size.multiply(design, multipliers, branch)
+        return {**point["terms"], **point["branch"]["terms"]}
+
+    unity = terms(size.UNITY)
+    four = terms({**size.UNITY, device: 4})
+    assert four[term] == pytest.approx(unity[term] / 2, rel=0.01)
+    # no other term moves
+    assert {name: value for name, value in four.items() if name != term} == pytest.approx(
+        {name: value for name, value in unity.items() if name != term}, rel=1e-12)
+
+
+def test_multipliers_lower_one_output_in_both_modes():
+    design, branch = _committed_design()
+    unity = size.multiply(design, size.UNITY, branch)
+    point = size.multiply(design, {**size.UNITY, "m1": 4, "m3": 4, "m4": 4, "group_a": 4}, branch)
+    assert unity["output_low"] == pytest.approx(1.384, abs=0.002)
+    assert point["output_low"] == pytest.approx(0.805, abs=0.002)
+    assert point["branch"]["output_low"] < unity["branch"]["output_low"]
+    # a unit of unity area is 11.34 by 4.41 um, and M1 adds 15 of them to G1
+    assert point["gate_areas"]["g1_added"] == pytest.approx(15 * 11.34 * 4.41, rel=1e-3)
+    assert point["gate_areas"]["d3_added"] == pytest.approx(42 * 11.34 * 4.41, rel=1e-3)
+    assert point["gate_areas"]["vbo_added"] == pytest.approx(12 * 2 * 2.63 * 20, rel=1e-3)
+    assert point["gate_areas"]["vbpr_added"] == 0
+    assert point["areas"]["m4"] == pytest.approx(36 * 11.34 * 4.41, rel=1e-3)
+
+
+def test_multiplier_parsing():
+    assert size.multiplier("m1=4") == ("m1", 4)
+    assert size.multiplier("group_a=3x3") == ("group_a", 9)
+    assert size.multiplier("FEED=1") == ("feed", 1)
+
+
+@pytest.mark.parametrize("text", ["m1=2", "m3=8", "m4=3x2", "feed=1x4", "m1=four", "m1=", "m2=4", "m1=0",
+                                  "m1=-4", "m1=2x", "group_a=4.0", "x=4"])
+def test_bad_multiplier_stops_the_tool(text):
+    result = run("--kit", str(KIT), "--core-runs", "0", "--multiplier", text)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+def test_non_square_and_unequal_multipliers_say_why():
+    assert "not a square" in run("--kit", str(KIT), "--core-runs", "0", "--multiplier", "m1=2").stderr
+    assert "W/L" in run("--kit", str(KIT), "--core-runs", "0", "--multiplier", "m3=4x1").stderr
+
+
+def test_written_design_holds_the_multipliers_and_their_terms(tmp_path):
+    out = tmp_path / "units.toml"
+    result = run("--kit", str(KIT), "--out", str(out), "--core-runs", "0", "--multiplier", "m1=4",
+                 "--multiplier", "group_a=9")
+    assert result.returncode == 0, result.stderr
+    design = tomllib.loads(out.read_text())
+    assert design["multipliers"]["m1"] == 4 and design["multipliers"]["group_a"] == 9
+    assert design["multipliers"]["m1_square"] == "2 by 2"
+    assert design["core_area_um2"]["m1"] == pytest.approx(4 * design["core_counts"]["m1"]
+                                                           * design["nmos_unit"]["area_um2"], rel=1e-5)
+    terms = design["device_terms_pct"]
+    assert design["mismatch_pct"]["dvth12"] == pytest.approx(math.hypot(terms["m1"], terms["m2"]), rel=1e-5)
+    assert design["gate_area_um2"]["vbo_added"] == pytest.approx(32 * design["pmos_unit"]["area_um2"], rel=1e-5)
+    # no operating point moves
+    committed = tomllib.loads(UNITS.read_text())
+    for section in ("core", "nmos_unit", "core_counts", "pmos_unit", "mirror_counts", "sensitivity"):
+        for name, value in design[section].items():
+            expected = value if isinstance(value, str) else pytest.approx(value, rel=1e-4)
+            assert committed[section][name] == expected, (section, name)
+
+
+def test_committed_design_holds_the_compensated_branch():
+    design = tomllib.loads(UNITS.read_text())
+    branch = design["compensated_branch_pct"]
+    assert branch["branch_rss"] == pytest.approx(math.sqrt(sum(
+        branch[name] ** 2 for name in ("feed", "feed_diode", "replica", "x", "blend", "blend_diode"))), rel=1e-5)
+    assert branch["output_low_range"] > design["mismatch_pct"]["output_low_range"]
+    assert design["gate_area_um2"]["gr_per_na"] <= design["gate_area_um2"]["g1_per_na"]
