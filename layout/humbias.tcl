@@ -215,11 +215,13 @@ dict for {net xs} $reach {
 
 # RING
 # VDD on metal3 under VSS on metal4, all round the macro.
+set sides [list \
+    [list 0 0 $width $ring] \
+    [list 0 [expr {$height - $ring}] $width $height] \
+    [list 0 0 $ring $height] \
+    [list [expr {$width - $ring}] 0 $width $height]]
 foreach layer {metal3 metal4} {
-    rect $layer 0 0 $width $ring
-    rect $layer 0 [expr {$height - $ring}] $width $height
-    rect $layer 0 0 $ring $height
-    rect $layer [expr {$width - $ring}] 0 $width $height
+    foreach side $sides { rect $layer {*}$side }
 }
 
 # STRAPS
@@ -292,8 +294,22 @@ foreach net {IOUT0 IOUT1 IOUT2 IOUT3} {
     rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $middle
     port_label $net metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3 [incr index] analog output
 }
-port_label VDD metal3 0 [expr {$height / 2.0 - 2.0}] $ring [expr {$height / 2.0 - 1.0}] 1 power inout
-port_label VSS metal4 0 [expr {$height / 2.0 + 1.0}] $ring [expr {$height / 2.0 + 2.0}] 2 ground inout
+
+# The ring takes a VDD and a VSS label at the middle of every side, so that the LEF gives all of
+# it as pins. The two labels are kept 2 um apart, because port use and port class act on the
+# first label in the box.
+foreach side $sides {
+    lassign $side x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    foreach net {VDD VSS} layer {metal3 metal4} index {1 2} use {power ground} offset {-2.0 1.0} {
+        if {$x2 - $x1 > $y2 - $y1} {
+            port_label $net $layer [expr {$x + $offset}] $y1 [expr {$x + $offset + 1.0}] $y2 $index $use inout
+        } else {
+            port_label $net $layer $x1 [expr {$y + $offset}] $x2 [expr {$y + $offset + 1.0}] $index $use inout
+        }
+    }
+}
 
 # OUTPUT
 foreach cell [dict keys $children] {
