@@ -128,6 +128,14 @@ tcomp-records: $(PACKAGES) build/requirements-plots.stamp netlist layout
 	$(PYTHON) benches/records.py crossings-tcomp --out doc/crossings_tcomp.md
 	$(PYTHON) -m humbias.accuracy --out doc/accuracy.md --plot doc/plot_drift.png -j 4
 
+# Not run in CI either: the startup bench at sf_hot, fs_cold and the crossing at ss, 70 C, with the gate
+# area of each candidate point of the sizing tool's multipliers hung on the landed netlist, and the
+# start-up's variants against it (doc/startup_record.md), about 35 minutes on 8 cores.
+.PHONY: startup-record
+
+startup-record: $(PACKAGES) netlist $(LAYOUT_CELLS:%=build/extracted/%.spice)
+	$(PYTHON) -m humbias.startup_record --out doc/startup_record.md $(if $(JOBS),-j $(JOBS))
+
 # PLOTS
 # Not run in CI. Takes about 40 minutes on 2 cores, most of it the 30 samples.
 .PHONY: plots
