@@ -194,8 +194,8 @@ The pins as the LEF gives them (x and y in um from the macro's origin):
 
 | Pin | Direction | Use | Side | Metal | Shape |
 |---|---|---|---|---|---|
-| VDD | inout | power | ring, left side pin | met3 | x 0 to 1.2, full height |
-| VSS | inout | ground | ring, left side pin | met4 | x 0 to 1.2, full height |
+| VDD | inout | power | ring, every side | met3 | the ring, 1.2 um wide (four ports) |
+| VSS | inout | ground | ring, every side | met4 | the ring, 1.2 um wide (four ports) |
 | EN | input | signal | top | met2 | x 155.25 to 155.55 |
 | RANGE | input | signal | top | met2 | x 145.13 to 145.43 |
 | TCOMP | input | signal | top | met2 | x 150.19 to 150.49 |
@@ -204,7 +204,7 @@ The pins as the LEF gives them (x and y in um from the macro's origin):
 | IOUT2 | output | analog | bottom | met2 | x 45.48 to 45.78 |
 | IOUT3 | output | analog | bottom | met2 | x 93.48 to 93.78 |
 
-The VDD and VSS pins are the ring's left side. The rest of the ring, and every other shape, is obstruction in the LEF, so a power strap from the chip's grid lands on the left side, or on the ring's metal anywhere once the macro's own GDS is merged. The signal pins cross under the ring on metal2.
+The VDD and VSS pins are the whole ring, one port on each of its four sides, so a power strap from the chip's grid can land on the ring from any side. Every other shape inside the ring is obstruction in the LEF. The signal pins cross under the ring on metal2.
 
 Each drawn cell passes DRC in the kit's KLayout deck and in Magic's rules, and LVS against its schematic, in its own `signoff run`, and the macro passes both as a whole, with the control's gate netlist in its LVS (610 devices and 9 ports, `signoff run signoff/humbias_macro.toml` in the `.ci/run` on a clean clone of commit 04d942b).
 
@@ -288,7 +288,6 @@ The model's line term is fitted from one output unit with its bias held, so it l
 - The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks. The low-range supply current comes from a plot deck, not from a sign-off row.
 - The supply current in power-down was not measured on the top level, only on the array and start-up (8.6 nA at tt, design notes).
 - In the sign-off run of the IP the control is simulated from its gate netlist on the kit's extracted logic cells, without the flow's wiring. Only the macro's own row simulates the control as drawn, and that row is the function bench alone.
-- The LEF gives VDD and VSS as the ring's left side only.
 - The records of the mode (doc/accuracy.md, doc/crossings_tcomp.md) were made with humbias_tcomp simulated from its schematic, before it was drawn.
 - The model leaves out the core's line sensitivity and the start-up peak (see Model).
 - Noise was not simulated.
