@@ -131,6 +131,19 @@ def tcomp_verdicts(text, expected):
     return sorted(found, key=lambda row: expected.index(row[0]))
 
 
+def run_all(calls, workers):
+    """Each call, a key mapped to (function, arguments, keywords), run on a pool of workers. The first
+    failure cancels the calls not yet started."""
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {key: pool.submit(function, *arguments, **keywords)
+                   for key, (function, arguments, keywords) in calls.items()}
+        try:
+            return {key: future.result() for key, future in futures.items()}
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+
 def work_tree():
     """The commit, marked dirty only if a file outside doc/ differs from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
@@ -144,15 +157,9 @@ def work_tree():
 def crossings_tcomp(path):
     expected = tcomp_rows()
     start = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(TCOMP_WORKERS) as pool:
-        futures = {(corner, name): pool.submit(simulate, benches, corner, f"build/tcomp_records/{corner}/{name}",
-                                               at=at, jobs=TCOMP_JOBS)
-                   for corner in CROSSINGS for name, (benches, at) in TCOMP_CALLS.items()}
-        try:
-            results = {key: future.result() for key, future in futures.items()}
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
+    results = run_all({(corner, name): (simulate, (benches, corner, f"build/tcomp_records/{corner}/{name}"),
+                                        {"at": at, "jobs": TCOMP_JOBS})
+                       for corner in CROSSINGS for name, (benches, at) in TCOMP_CALLS.items()}, TCOMP_WORKERS)
     minutes = (time.monotonic() - start) / 60
 
     sections = []

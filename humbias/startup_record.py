@@ -1,7 +1,4 @@
 import argparse
-import concurrent.futures
-import math
-import os
 import pathlib
 import re
 import subprocess
@@ -12,6 +9,9 @@ import tomllib
 from humbias import model, size
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import records  # noqa: E402
+
 CONFIG = "benches/startup_record.toml"
 RUN = pathlib.Path("build/startup_record")
 COMMAND = "make startup-record"
@@ -367,7 +367,7 @@ def render(units, results, commands, timed, chosen, minutes, jobs):
         lines.append(f"| {bench} | {landed_s:.0f} s | {chosen_s:.0f} s | {100 * (chosen_s / landed_s - 1):+.0f}% |")
     lines += ["", "## Runs", "",
               f"The {sum(len(entry) for entry in commands.values())} calls of the loads ran {WORKERS} at a time "
-              f"on {jobs} cores each, {minutes:.1f} minutes wall time, on the work tree at {work_tree()} "
+              f"on {jobs} cores each, {minutes:.1f} minutes wall time, on the work tree at {records.work_tree()} "
               "(git rev-parse, dirty if a file outside doc/ differed). The calls of the landed point were:", ""]
     lines += [f"- `{' '.join(command)}`" for command in commands[(POINTS[0], "landed")]]
     return "\n".join(lines) + "\n"
@@ -375,16 +375,6 @@ def render(units, results, commands, timed, chosen, minutes, jobs):
 
 def point_label(point):
     return "({}, {}, {}, {})".format(*point)
-
-
-def work_tree():
-    """The commit, marked dirty only if a file outside doc/ differs from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", ".", ":!doc"], capture_output=True,
-                             text=True, cwd=ROOT)
-    if head.returncode or changed.returncode:
-        raise RecordError(f"git failed: {head.stderr}{changed.stderr}")
-    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 # MAIN
@@ -397,13 +387,7 @@ def record(out, jobs):
         (folder / f"{key(point, variant)}.spice").write_text("\n".join(load_lines(units, point, variant)) + "\n")
 
     start = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = {entry: pool.submit(run_load, *entry, jobs) for entry in TRIED}
-        try:
-            done = {entry: future.result() for entry, future in futures.items()}
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
+    done = records.run_all({entry: (run_load, (*entry, jobs), {}) for entry in TRIED}, WORKERS)
     minutes = (time.monotonic() - start) / 60
     results = {entry: (runs, added_devices(units, *entry)) for entry, (runs, _) in done.items()}
     commands = {entry: command for entry, (_, command) in done.items()}
@@ -411,10 +395,10 @@ def record(out, jobs):
     chosen = choose(results, sigmas)
 
     chosen_key = key(*chosen)
-    with concurrent.futures.ThreadPoolExecutor(2 * len(TIMED)) as pool:
-        futures = {(bench, load): pool.submit(timed_run, bench, corner, settings, load)
-                   for bench, corner, settings in TIMED for load in (key(POINTS[0], "landed"), chosen_key)}
-        seconds = {entry: future.result()[1] for entry, future in futures.items()}
+    timed_calls = records.run_all({(bench, load): (timed_run, (bench, corner, settings, load), {})
+                                   for bench, corner, settings in TIMED
+                                   for load in (key(POINTS[0], "landed"), chosen_key)}, 2 * len(TIMED))
+    seconds = {entry: value[1] for entry, value in timed_calls.items()}
     timed = {bench: (seconds[bench, key(POINTS[0], "landed")], seconds[bench, chosen_key]) for bench, _, _ in TIMED}
     pathlib.Path(out).write_text(render(units, results, commands, timed, chosen, minutes, jobs))
 
