@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, once more, with the plan for the layout, after the first circuit had met every transistor row on the schematic, again, with the plan for the second start-up and the macro, after the drawn array had signed off, and once more, with the plan for the PTAT-compensated mode, after the drawn start-up had signed off (R23 to R27; R28 came from reading that sign-off report). Each finding came with a failing case, worked by hand or, in the last review, taken from runs of the landed design, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
+The plan was reviewed twice before any circuit existed, once more, with the plan for the layout, after the first circuit had met every transistor row on the schematic, again, with the plan for the second start-up and the macro, after the drawn array had signed off, and once more, with the plan for the PTAT-compensated mode, after the drawn start-up had signed off (R23 to R27; R28 came from reading that sign-off report). A fifth review read the plan for matching in both modes after the macro had signed off (R29 to R33), and reading the landed macro's LEF and layout added R34 and R35. Each finding came with a failing case, worked by hand or, in the last review, taken from runs of the landed design, and the plan was changed for every one that held. The table keeps the finding, how bad it was, what we changed, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,38 @@ The plan was reviewed twice before any circuit existed, once more, with the plan
      - a figure that does not say where it comes from
      - The logic cells are listed with parasitics = "c", the kit's own layout extracted. While humbias_tcomp stays schematic, every run that holds it still reads "on the schematic", and the README says so.
      - the report of signoff/humbias.toml
+   * - R29
+     - The sizing that reaches 0.9% costs the start-up more time than it has. Only (M1, M3 and M4, group A) at (4, 4, 4) or (1, 9, 9) bring one output under 0.9%, and the landed start-up had 5.5 us left at sf_hot, 1.62 V. With the added gate area hung on the landed netlist, t5 came to 175.2 us at (4, 4, 4) and 358.5 us at (1, 9, 9).
+     - blocks startup_time, can block the startup row at a crossing
+     - No multiplier of two. The sizing tool takes square multipliers and stops on any other. `make startup-record` measures each point and each start-up change on the landed netlist, and chose (4, 4, 4) with a D3 pre-charge held to about 250 nA, a second fast pull and a hold step gated by D3: 147.0 us at sf_hot, 144.3% at fs_cold, 1.98 V, and 0.805% for one output by the sizing tool. The design file holds that point. Open until the point and the start-up changes are drawn and the start-up rows run on them.
+     - doc/startup_record.md; design/humbias_units.toml; the multiplier tests of tests/test_size.py; startup, startup_time and startup_peak in both modes once drawn
+   * - R30
+     - X's gate line forms after the release if GR carries more gate per nA of feed current than G1 per nA of branch 1.
+     - blocks the start-up rows with TCOMP = 1
+     - GR is a node of the sizing tool, which writes its gate area per nA (6.9 um2) beside G1's (18.8 um2 at the chosen point), and a test holds GR's below G1's. The replica and X keep their size in this step.
+     - gate_area_um2 in design/humbias_units.toml and its test; the start-up rows with TCOMP = 1 after each step
+   * - R31
+     - The feed and the blend load VBP with TCOMP = 1, through TC from power-up.
+     - blocks startup_time_tcomp
+     - Measured: with the feed at four times (2,209 um2 more on VBPR) t5 with TCOMP = 1 came to 193.8 us at sf_hot, and 165.1 us with the three start-up changes. A hold step on TC took it to 124.1 us but the peak at fs_cold, 1.98 V to 173.2%. The feed stays at one and the blend keeps its count. Leading the blend's current to VSS while S is high is left to the step that moves the branch's PMOS units.
+     - doc/startup_record.md; startup_time_tcomp and startup_peak_tcomp at every locked corner
+   * - R32
+     - Nothing buys a worst-of-30 spread of 0.5%.
+     - would block a budget by chance
+     - The budget stays the specification's 1.5% in every sample, and the model's mean spread within a sample, held to the transistors by `make spread`. Nothing changed in this step.
+     - hi_spread; doc/spread.md
+   * - R33
+     - The CI estimate leaves out the devices that the multipliers add.
+     - blocks CI's 30-minute aim
+     - One lo call and one startup call (two runs each) were timed with the chosen point's 81 idle units and the start-up changes. The time of a run followed the solver more than the device count (doc/startup_record.md, Run time). The trim of each bench is left to the characterisation step.
+     - the timed runs of doc/startup_record.md; the time of `.ci/run` on a clean clone
+   * - R34
+     - The macro's LEF gave VDD and VSS on the ring's left side only.
+     - degrades integration
+     - VDD and VSS are labelled at the middle of every side of the ring, and the LEF gives each pin four ports, the whole ring. Closed.
+     - the LEF of `make layout`, read once after the change; the LEF check of signoff/humbias_macro.toml
+   * - R35
+     - The VBPT diode, the blend and the feed stand in humbias_tcomp, some 100 um from the array, so a gradient across the macro reaches every output with TCOMP = 1 and no Monte Carlo run shows it.
+     - degrades the main figure, unseen
+     - Not changed in this step. The branch's PMOS units join the array's pattern when the array is drawn again, and the replica and X are interleaved after that.
+     - the array's and humbias_tcomp's layout scripts; lo_sigma_tcomp

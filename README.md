@@ -53,7 +53,7 @@ Humbias is an always-on bias IP for the wake-up receiver of a low-power SKY130 r
 | humbias | xschem/humbias.sch, xschem/humbias.sym, spice/humbias.spice | top level: array, start-up, humbias_tcomp and control; the symbol places the IP as one block, and a test compares the schematic's netlist with spice/humbias.spice |
 | model | model/humbias.va | Verilog-A model of the whole IP with the top level's ports, compiled by OpenVAF into build/model/humbias.osdi |
 
-The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), which writes design/humbias_units.toml with the area figure of merit of the thesis (Chapter 4). The control is placed and routed by the OpenROAD flow; the array, the start-up and humbias_tcomp are drawn in Magic. X and its blend come from a run of five candidates beside the running core (`make tcomp-candidates`, doc/tcomp_candidates.md). Every bench includes benches/humbias_harness.spice (the top level, with the supply, pins, receiver loads and probes of benches/humbias_pins.spice) and holds only its stimulus and measurements. The macro's function bench includes the pins alone, because signoff supplies the extracted macro in place of the top level, and takes its stimulus and measurements from the same file as the function bench (benches/function_run.spice).
+The unit counts and sizes come from the sizing tool (`make size TARGET=20n`), which writes design/humbias_units.toml with the area figure of merit of the thesis (Chapter 4). The tool also takes area multipliers for M1, M3, M4, group A and the replica feed, each unit becoming a square of units so that no ratio or inversion level moves, and reports each device's mismatch term in both modes and the gate area added to the nodes that the start-up moves. design/humbias_units.toml holds the point that `make startup-record` chose (doc/startup_record.md): M1, M3, M4 and group A at four times their area, 0.81% sigma/mean of one output with TCOMP = 0 and 1.79% with TCOMP = 1 by the tool's terms, against 1.38% and 2.12% as built, with a D3 pre-charge, a second fast pull and a hold step gated by D3 in the start-up. That point is not drawn yet, so the schematics, the layouts and every figure below are at the landed sizes (signoff/pending). The control is placed and routed by the OpenROAD flow; the array, the start-up and humbias_tcomp are drawn in Magic. X and its blend come from a run of five candidates beside the running core (`make tcomp-candidates`, doc/tcomp_candidates.md). Every bench includes benches/humbias_harness.spice (the top level, with the supply, pins, receiver loads and probes of benches/humbias_pins.spice) and holds only its stimulus and measurements. The macro's function bench includes the pins alone, because signoff supplies the extracted macro in place of the top level, and takes its stimulus and measurements from the same file as the function bench (benches/function_run.spice).
 
 ## Layout
 

@@ -131,6 +131,8 @@ Every sample draws Vth mismatch in every device with a fixed seed, on the extrac
 
 The 95% interval of a sigma estimated from 30 samples runs from about 0.80 to 1.34 times the estimate, so the worst output with TCOMP = 0 (1.32%) stays below the 2% stretch limit at the top of its interval (1.77%). With TCOMP = 1 the outputs lie near the stretch limit, two of them a little over it, and well inside the 4% limit. The draws moved when humbias_tcomp was drawn (2.02% to 2.24% in the run before), which shows how loose a 30-sample figure is at this level. The replica of G1 and X are common to the four outputs, and the blend subtracts 7 units of I_REF / 12 from X's current, so the errors of the replica and of X reach the outputs 1.86 times larger (I_X / I_T at tt). The model puts that shared part at 1.59% at tt, against 1.1% for the core. The model's 2000 samples fall inside the 90% interval of the 30 transistor samples for all five figures with TCOMP = 0 and all four with TCOMP = 1 (doc/spread.md).
 
+The sizing tool's terms at the landed sizes point to M1, M3 and group A with TCOMP = 0 (0.65%, 0.65% and 0.78% of one output) and to the replica's three NMOS units with TCOMP = 1 (1.28%). The point that `make startup-record` chose puts M1, M3, M4 and group A at four times their area, which takes one output to 0.81% with TCOMP = 0 and 1.79% with TCOMP = 1 by the tool's terms. It is not drawn yet, and the figures above are those of the landed sizes.
+
 ## Plots
 
 `make plots` runs the benches behind these plots through `signoff sim` and redraws them (benches/plots.py). Each run has its own folder under build/plots/. The supply, temperature and mismatch plots were run before the bench harness took the KLU solver, which moved the settled output currents by less than 0.01% (design notes, CI over 30 minutes on a slower host, and the KLU solver), and before the second start-up, which does not change the settled currents (lo at tt reads 20.05 nA in both). The start-up plot was redrawn with the second start-up and KLU.

@@ -325,3 +325,36 @@ On the schematic (`signoff sim signoff/humbias_macro.toml function --corner tt -
 - `make test` now takes the flow's results from the macro's build and no longer reruns the flow on its own, which saves about 45 s.
 - With humbias_tcomp extracted, the 30-sample draws of the TCOMP = 1 lo run moved (1.79%, 2.01%, 1.85% and 2.06% sigma/mean, against 2.05%, 2.02%, 2.08% and 2.24% with the branch from its schematic), most likely because the extracted netlist orders the devices differently (not confirmed). The settled figures moved by at most 0.01%, and every row is met as before.
 - The four layout scripts share their geometry helpers (layout/geometry.tcl: the grid, rectangles, vias, tap strips, labels and the device table lookups) instead of a copy in each script. The GDS of the array, the start-up, humbias_tcomp and the macro written after the move equal those written before it, shape for shape and label for label (a KLayout XOR of each pair), so the run above stands for them.
+
+## Area multipliers in the sizing tool
+
+`make size` now takes a multiplier for M1, M3, M4, group A and the replica feed. A multiplied device takes each of its units as a square of units (two by two, three by three), so every segment keeps the unit's geometry, and K, M, D, the ratios and the inversion levels do not move. A multiplier that is no square, or a series-by-parallel form with unequal sides such as 4x1, stops the tool with an error. The tool writes each device's own term (the output's error from that device's threshold alone), one output's sigma/mean at low range in both modes and the gate area that the multipliers add to G1, D3, VBO, VBPR and GR. The compensated branch's terms are weighted as the model weighs them, by the shares of X and the blend in I_T from one X unit beside one core unit at tt (dVT 9.98 mV, n 1.574, the same as the model bench's at tt). At unit area the tool gives 1.384% with TCOMP = 0 and 2.116% with TCOMP = 1, equal to the model's 1.38% and 2.12%. The terms with the most weight are then M1 and M3 (0.65% each), group A (0.78%) and the replica's three NMOS units (1.28% with TCOMP = 1).
+
+The design file holds the point that the start-up record chose, (M1, M3 and M4, group A, feed) at (4, 4, 4, 1): 0.805% with TCOMP = 0 and 1.791% with TCOMP = 1. The schematics still draw every device at one, and the model reads its mismatch from the counts that the schematics draw, so it describes the circuit as built until the next step draws the point.
+
+## Start-up against the matching area
+
+The landed start-up had 5.5 us left at sf_hot, 1.62 V, and every multiplier took more than that. `make startup-record` (doc/startup_record.md) hangs the added gate area on G1, D3, VBO and VBPR of the landed netlist as idle units and runs the startup bench at sf_hot and ss, 70 C, both at 1.62 V, and at fs_cold, 1.98 V. With the landed start-up, (4, 4, 4, 1) gave t5 of 175.2 us at sf_hot, and (1, 9, 9, 1) 358.5 us, with the outputs still 61% to 77% off 200 us after the ramp at sf_hot and at the crossing. Waveforms of the worst case showed the cause. D3, with four times the gate of M3 and M4 (2,800 um2), formed some 25 us later than on the landed circuit, because branch 3 charges it at its hold current, and the release came 11 us later. From there the loop settled with a time constant near 40 us, as it does on the landed circuit.
+
+We tried the start-up changes on scratch copies of the record's decks at sf_hot, 1.62 V, low range, TCOMP = 0 (t5) and at fs_cold, 1.98 V, high range, TCOMP = 0 (peak), with the transient cut at 400 us, before the record ran them.
+
+| Change on (4, 4, 4, 1) | t5 at sf_hot | Peak at fs_cold |
+|---|---|---|
+| none | 174.9 us | 139.1% |
+| D3 pre-charged by a 0.42/1 switch on S, straight from VDD | 180.1 us | |
+| D3 pre-charged by two 0.5/20 segments on S | 166.0 us | |
+| second fast pull | 167.9 us | |
+| hold current 25% higher on PD_B | 155.5 us | 159.0% |
+| D3 pre-charge held to about 250 nA, and a second fast pull | 159.4 us | 135.0% |
+| the same, with a 0.5/20 hold step on D3 | 130.3 us | 154.6% |
+| the same, with two 0.5/20 segments on D3 | 146.6 us | 144.0% |
+
+- The fast pre-charge took D3 to S less a threshold, 0.80 V, above its final 0.68 V, and D3 then fell back through M3 and M4 after the release. The pre-charge is now held to about 250 nA by four 0.5/20 segments on PD_B, so M3 and M4 take it over near D3's final value.
+- Two 0.5/20 segments on S gave their 20 um2 of gate to S, about as much as the VBC clamp, and S rose later, so the pull began later. The switch is now 0.42/1.
+- A higher hold current releases nearer the final current at 1.62 V, but MLIM follows VDD, and the peak at 1.98 V went past 150%. The hold step now has its gate on D3, which sits near 0.68 V at both ends of the supply once the core has formed. A single 0.5/20 segment still gave 154.6%, and two segments hold both rows.
+
+The record chose (4, 4, 4, 1) with the pre-charge, the second pull and the D3 hold step: 147.0 us at sf_hot, a 144.3% peak at fs_cold and 2.60% at 200 us at the crossing, against 145.0 us, 140.0% and 1.80% for the landed circuit and start-up. A step on TC cut t5 with TCOMP = 1 but gave peaks of 169% to 173% at fs_cold, and the feed at four missed by 15 us even with the other three changes, so the feed stays at one. (1, 9, 9, 1) misses by 18 us with the same three changes. The idle units take each channel at the gate drive of the device that they stand for, which overstates M3's share, so these figures lean to the slow side.
+
+## Supply pins of the macro's LEF
+
+The LEF gave VDD and VSS as one strip each on the ring's left side, because Magic's LEF writer makes a port of the metal under each label and the script labelled the ring there only. The ring now takes a VDD label and a VSS label at the middle of every side, 2 um apart along it, because `port use` and `port class` act on the first label in the box. The LEF gives each of the two pins four ports, one on each side of the ring, and the obstruction on metal3 and metal4 no longer covers the ring. `signoff run signoff/humbias_macro.toml -j 2` on the work tree passed at the first run with SIGNOFF PASS (LVS 610 devices and 9 ports, the LEF check's 9 pins and no metal outside a pin or obstruction), in 332 s.
