@@ -130,7 +130,7 @@ tcomp-records: $(PACKAGES) build/requirements-plots.stamp netlist layout
 
 # Not run in CI either: the startup bench at sf_hot, fs_cold and the crossing at ss, 70 C, with the gate
 # area of each candidate point of the sizing tool's multipliers hung on the landed netlist, and the
-# start-up's variants against it (doc/startup_record.md), about 35 minutes on 8 cores.
+# start-up's variants against it (doc/startup_record.md), about 40 minutes on 8 cores.
 .PHONY: startup-record
 
 startup-record: $(PACKAGES) netlist $(LAYOUT_CELLS:%=build/extracted/%.spice)

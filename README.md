@@ -131,7 +131,7 @@ make test               # the control flow and the compiled model, then sizing, 
 | `make plots` | installs matplotlib (requirements-plots.txt), reruns the plot benches and redraws doc/plot_*.png (about 40 minutes) |
 | `make mc` | the 30-sample mismatch benches alone |
 | `make size TARGET=20n` | resizes the core, applies the area multipliers of M1, M3, M4, group A and the replica feed, and rewrites design/humbias_units.toml with each mismatch term, one output's sigma in both modes and the gate area added to G1, D3, VBO, VBPR and GR |
-| `make startup-record` | hangs the gate area of each candidate point of the multipliers on the landed netlist, runs the startup bench at sf_hot, fs_cold and the crossing at ss, 70 C with each start-up change tried, and rewrites doc/startup_record.md (about 45 minutes on 8 cores) |
+| `make startup-record` | hangs the gate area of each candidate point of the multipliers on the landed netlist, runs the startup bench at sf_hot, fs_cold and the crossing at ss, 70 C with each start-up change tried, and rewrites doc/startup_record.md (about 40 minutes on 8 cores) |
 | `make kit` | repeats the PDK characterisation |
 | `make diag`, `make crossings` | rewrite doc/diagnostics.md and doc/crossings.md |
 | `make tcomp-candidates` | measures the candidates for the PTAT-compensated mode's device X beside the running core and rewrites doc/tcomp_candidates.md (about 20 minutes on 3 cores) |

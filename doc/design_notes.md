@@ -353,7 +353,7 @@ We tried the start-up changes on scratch copies of the record's decks at sf_hot,
 - Two 0.5/20 segments on S gave their 20 um2 of gate to S, about as much as the VBC clamp, and S rose later, so the pull began later. The switch is now 0.42/1.
 - A higher hold current releases nearer the final current at 1.62 V, but MLIM follows VDD, and the peak at 1.98 V went past 150%. The hold step now has its gate on D3, which sits near 0.68 V at both ends of the supply once the core has formed. A single 0.5/20 segment still gave 154.6%, and two segments hold both rows.
 
-The record chose (4, 4, 4, 1) with the pre-charge, the second pull and the D3 hold step: 147.0 us at sf_hot, a 144.3% peak at fs_cold and 2.60% at 200 us at the crossing, against 145.0 us, 140.0% and 1.80% for the landed circuit and start-up. A step on TC cut t5 with TCOMP = 1 but gave peaks of 169% to 173% at fs_cold, and the feed at four missed by 15 us even with the other three changes, so the feed stays at one. (1, 9, 9, 1) misses by 18 us with the same three changes. The idle units take each channel at the gate drive of the device that they stand for, which overstates M3's share, so these figures lean to the slow side.
+The record chose (4, 4, 4, 1) with the pre-charge, the second pull and the D3 hold step: 147.0 us at sf_hot, a 144.3% peak at fs_cold and 2.60% at 200 us at the crossing, against 145.0 us, 140.0% and 1.80% for the landed circuit and start-up. A step on TC cut t5 with TCOMP = 1 but gave peaks of 169% to 173% at fs_cold, and the feed at four missed by 15 us even with the other three changes, so the feed stays at one. (1, 9, 9, 1) misses by 18 us with the same three changes. (4, 4, 1, 1), at 1.049%, holds with the pre-charge and the second pull alone (146.6 us), and is the fallback if the D3 hold step does not hold once drawn. `make startup-record` took 38 minutes on 8 cores, 34.9 of them for the 34 calls of the loads. The idle units take each channel at the gate drive of the device that they stand for, which overstates M3's share, so these figures lean to the slow side.
 
 ## Supply pins of the macro's LEF
 
