@@ -75,7 +75,7 @@ layout/humbias.tcl assembles the macro from the GDS of the drawn cells and the f
 
 ## Results
 
-The figures below come from the last whole `signoff run signoff/humbias.toml`, as `.ci/run` ran it on a clean clone of commit 04d942b with an empty HOME, with the array, the start-up and humbias_tcomp simulated from their extracted layouts and the control from the flow's gate netlist on the kit's logic cells, each extracted from the kit's own layout. The verdict of that run is SIGNOFF PASS: every row of the specification, the function rows, the model, the control logic and its flow, and the project's own rows of the start-up and of TCOMP = 1 are met, and its faults check caught all four planted faults of that configuration. The same `.ci/run` ended SIGNOFF PASS for the array, the start-up, humbias_tcomp and the macro as well. signoff/pending lists what is still open: the stretch limit of sigma/mean with TCOMP = 1 on two outputs, and the crossing outside the locked corners where the project's start-up time misses in each mode.
+The figures below come from the whole `signoff run signoff/humbias.toml` as `.ci/run` ran it on a clean clone of commit 04d942b with an empty HOME, and the `.ci/run` on a clean clone of commit 81663ea, which added the sizing tool's multipliers and the start-up record and changed no circuit, gave every figure of the table below again, with the array, the start-up and humbias_tcomp simulated from their extracted layouts and the control from the flow's gate netlist on the kit's logic cells, each extracted from the kit's own layout. The verdict of that run is SIGNOFF PASS: every row of the specification, the function rows, the model, the control logic and its flow, and the project's own rows of the start-up and of TCOMP = 1 are met, and its faults check caught all four planted faults of that configuration. The same `.ci/run` ended SIGNOFF PASS for the array, the start-up, humbias_tcomp and the macro as well. signoff/pending lists what is still open: the stretch limit of sigma/mean with TCOMP = 1 on two outputs, and the crossing outside the locked corners where the project's start-up time misses in each mode.
 
 | Row | Limit | TCOMP = 0 | TCOMP = 1 |
 |---|---|---|---|

@@ -358,3 +358,7 @@ The record chose (4, 4, 4, 1) with the pre-charge, the second pull and the D3 ho
 ## Supply pins of the macro's LEF
 
 The LEF gave VDD and VSS as one strip each on the ring's left side, because Magic's LEF writer makes a port of the metal under each label and the script labelled the ring there only. The ring now takes a VDD label and a VSS label at the middle of every side, 2 um apart along it, because `port use` and `port class` act on the first label in the box. The LEF gives each of the two pins four ports, one on each side of the ring, and the obstruction on metal3 and metal4 no longer covers the ring. `signoff run signoff/humbias_macro.toml -j 2` on the work tree passed at the first run with SIGNOFF PASS (LVS 610 devices and 9 ports, the LEF check's 9 pins and no metal outside a pin or obstruction), in 332 s.
+
+## CI with the multipliers in the sizing tool
+
+`.ci/run` on a clean clone of 81663ea, with an empty HOME, a copy of shared/ beside it and nothing else running, was green in 49 min 40 s. All five configurations ended SIGNOFF PASS, pytest passed 283 tests, and the spec table of signoff/humbias.toml gave the same figures as the README's. The circuit and the benches did not change, yet the spec check of humbias took 2,336 s against 1,646 s in the run of 04d942b, and its faults check 197 s against 121 s. The two timed calls of the lo bench in the start-up records on the same tree took 119 s and 158 s, so we take the difference for this host's speed on the day, which we did not investigate further. The 30 minutes that CI aims at are left to the characterisation step, which times and trims each bench.
