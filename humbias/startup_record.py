@@ -243,18 +243,18 @@ def verdict(runs):
     return missed
 
 
-def sigma(design, point):
+def point_multipliers(point):
+    m1, m34, group_a, feed = point
+    return {"m1": m1, "m3": m34, "m4": m34, "group_a": group_a, "feed": feed}
+
+
+def sigma(units, point):
     """One output's sigma/mean at low range in both modes, by the sizing tool's terms."""
-    multipliers = dict(zip(("m1", "m3", "m4", "group_a", "feed"), (point[0], point[1], point[1], point[2], point[3])))
-    return size_point(design, multipliers)
-
-
-def size_point(units, multipliers):
     table = units["compensated_branch"]
     branch = {"weights": {"x": table["weight_x"], "blend": table["weight_blend"]}, "n_x": table["n_x"],
               "vt": table["vt_v"], "dvt_mv": table["dvt_mv"], "i_t_na": table["i_t_na"]}
-    point = size.multiply(size.design_from_units(units), multipliers, branch)
-    return point["output_low"], point["branch"]["output_low"]
+    sized = size.multiply(size.design_from_units(units), point_multipliers(point), branch)
+    return sized["output_low"], sized["branch"]["output_low"]
 
 
 def choose(results, sigmas):
@@ -301,8 +301,7 @@ def render(units, results, commands, timed, chosen, minutes, jobs):
         "|---|---|---|---|---|---|---|---|",
     ]
     for point in POINTS:
-        multipliers = dict(zip(("m1", "m3", "m4", "group_a", "feed"), (point[0], point[1], point[1], point[2], point[3])))
-        areas = size.gate_areas(size.design_from_units(units), multipliers)
+        areas = size.gate_areas(size.design_from_units(units), point_multipliers(point))
         lines.append(f"| {point_label(point)} | {sigmas[point][0]:.3f}% | {sigmas[point][1]:.3f}% | "
                      + " | ".join(f"{areas[node + '_added']:.0f} um2" for node in ("g1", "d3", "vbo", "vbpr"))
                      + f" | {added_devices(units, point, 'landed')} |")

@@ -125,3 +125,19 @@ def test_a_load_on_a_net_that_is_not_there_fails(tmp_path):
     (run / "run.sp").write_text("* no include\n")
     with pytest.raises(record.RecordError, match="without"):
         record.check_decks(tmp_path, load)
+
+
+def test_record_names_every_load_tried_and_the_choice():
+    results, commands = {}, {}
+    for point, variant in record.TRIED:
+        runs = {(corner, supply, level, mode): {"t5_us": 140.0, "peak_pct": 130.0, "settle_err_pct": 1.0}
+                for corners, supply, modes in record.calls(point, variant) for corner in corners.split(",")
+                for level in record.RANGES for mode in modes}
+        results[point, variant] = (runs, record.added_devices(UNITS, point, variant))
+        commands[point, variant] = [["signoff", "sim"]]
+    chosen = record.choose(results, {point: record.sigma(UNITS, point) for point in record.POINTS})
+    text = record.render(UNITS, results, commands, {"lo": (100.0, 90.0), "startup": (100.0, 120.0)}, chosen, 30.0, 4)
+    assert chosen == ((4, 4, 4, 4), "landed")
+    assert "is (4, 4, 4, 4) with the start-up as landed: 0.805% with TCOMP = 0 and 1.725% with TCOMP = 1" in text
+    assert all(f"| {record.point_label(point)} | {variant} |" in text for point, variant in record.TRIED)
+    assert "| startup | 100 s | 120 s | +20% |" in text
