@@ -323,6 +323,11 @@ def startup_lag(pmos, mirror, i_ref, multipliers):
 # Each term is the output's error from one device's threshold alone. The sensitivities and the
 # PMOS gm/ID do not move with a multiplier, only the device's area does.
 
+def mirror_term(pmos, units):
+    """An output's error from the threshold of a group of mirror units alone."""
+    return 100.0 * pmos["gm_id_per_v"] * 1e-3 * AVT_PFET / math.sqrt(units * pmos["area_um2"])
+
+
 def device_terms(sens, unit_area, n, pmos, mirror, multipliers):
     gm_id = pmos["gm_id_per_v"] * 1e-3  # per mV
     pmos_area = pmos["area_um2"]
@@ -330,9 +335,6 @@ def device_terms(sens, unit_area, n, pmos, mirror, multipliers):
 
     def nmos(units):
         return AVT_NFET / math.sqrt(units * unit_area)
-
-    def mirror_unit(units):
-        return 100.0 * gm_id * AVT_PFET / math.sqrt(units * pmos_area)
 
     return {
         "m1": dvth12 * nmos(n["m1"] * multipliers["m1"]),
@@ -343,8 +345,8 @@ def device_terms(sens, unit_area, n, pmos, mirror, multipliers):
             AVT_PFET, mirror["branch1"] * pmos_area, mirror["branch2"] * pmos_area),
         "k1": abs(sens["k1"]) * 100.0 * gm_id * pair_sigma(
             AVT_PFET, mirror["branch3"] * pmos_area, mirror["branch2"] * pmos_area),
-        "group_a": mirror_unit(mirror["group_a"] * multipliers["group_a"]),
-        "diode": mirror_unit(mirror["branch2"]),
+        "group_a": mirror_term(pmos, mirror["group_a"] * multipliers["group_a"]),
+        "diode": mirror_term(pmos, mirror["branch2"]),
     }
 
 
@@ -368,20 +370,14 @@ def core_totals(terms):
 
 def branch_terms(weights, n_x, vt, nmos, pmos, multipliers):
     """The compensated branch's terms as the model weighs them, each by its share of I_T."""
-    gm_id = pmos["gm_id_per_v"] * 1e-3
-    pmos_area = pmos["area_um2"]
     threshold = 0.1 / (n_x * vt)  # percent of current per mV in weak inversion
-
-    def mirror_unit(units):
-        return 100.0 * gm_id * AVT_PFET / math.sqrt(units * pmos_area)
-
     return {
-        "feed": weights["x"] * mirror_unit(FEED_UNITS * multipliers["feed"]),
-        "feed_diode": weights["x"] * mirror_unit(REF_UNITS),
+        "feed": weights["x"] * mirror_term(pmos, FEED_UNITS * multipliers["feed"]),
+        "feed_diode": weights["x"] * mirror_term(pmos, REF_UNITS),
         "replica": weights["x"] * threshold * AVT_NFET / math.sqrt(REPLICA_UNITS * nmos["area_um2"]),
         "x": weights["x"] * threshold * AVT_NFET / math.sqrt(X_UNITS * nmos["w_um"] * X_LENGTH),
-        "blend": weights["blend"] * mirror_unit(BLEND_UNITS),
-        "blend_diode": weights["blend"] * mirror_unit(REF_UNITS),
+        "blend": weights["blend"] * mirror_term(pmos, BLEND_UNITS),
+        "blend_diode": weights["blend"] * mirror_term(pmos, REF_UNITS),
     }
 
 
@@ -429,8 +425,7 @@ def multiply(design, multipliers, branch=None):
     if branch:
         pieces = branch_terms(branch["weights"], branch["n_x"], branch["vt"], design["nmos"], design["pmos"],
                               multipliers)
-        vbpt = 100.0 * design["pmos"]["gm_id_per_v"] * 1e-3 * AVT_PFET / math.sqrt(
-            VBPT_UNITS * design["pmos"]["area_um2"])
+        vbpt = mirror_term(design["pmos"], VBPT_UNITS)
         total = math.sqrt(sum(value ** 2 for value in pieces.values()))
         unit_tc = math.hypot(terms["group_a"], vbpt)
         point["branch"] = {
