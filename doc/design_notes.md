@@ -362,3 +362,5 @@ The LEF gave VDD and VSS as one strip each on the ring's left side, because Magi
 ## CI with the multipliers in the sizing tool
 
 `.ci/run` on a clean clone of 81663ea, with an empty HOME, a copy of shared/ beside it and nothing else running, was green in 49 min 40 s. All five configurations ended SIGNOFF PASS, pytest passed 283 tests, and the spec table of signoff/humbias.toml gave the same figures as the README's. The circuit and the benches did not change, yet the spec check of humbias took 2,336 s against 1,646 s in the run of 04d942b, and its faults check 197 s against 121 s. The landed lo call that the two runs of the start-up record timed took 119 s in one and 158 s in the other, on the same circuit, so we take the difference for this host's speed on the day, which we did not investigate further. The 30 minutes that CI aims at are left to the characterisation step, which times and trims each bench.
+
+The last `.ci/run`, on a clean clone of 5a824a5 in the same way, was green in 46 min 6 s (spec 2,150 s and faults 162 s for humbias), with the five SIGNOFF PASS verdicts, 284 tests passed and the same spec table. The commits after 81663ea changed the start-up record's and the sizing tool's code without changing what they write, and added one test.
