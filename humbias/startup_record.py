@@ -73,14 +73,14 @@ def idle_units(design, point):
     """(gate node, device, width, length, count) of the idle units that stand for the added area."""
     m1, m34, group_a, feed = point
     n, nmos, pmos = design["core_counts"], design["nmos_unit"], design["pmos_unit"]
-    mirror_units = pmos["segments"]
+    segments = pmos["segments"]
     return [
         ("xdut.g1", "nfet_01v8", nmos["w_um"], nmos["l_um"], n["m1"] * (m1 - 1)),
         ("xdut.d3", "nfet_01v8", nmos["w_um"], nmos["l_um"], (n["m3"] + n["m4"]) * (m34 - 1)),
         ("xdut.vbo", "pfet_01v8", pmos["w_um"], pmos["segment_l_um"],
-         mirror_units * size.OUTPUTS * design["mirror_counts"]["group_a_per_output"] * (group_a - 1)),
+         segments * size.OUTPUTS * design["mirror_counts"]["group_a_per_output"] * (group_a - 1)),
         ("xdut.xtcomp.vbpr", "pfet_01v8", pmos["w_um"], pmos["segment_l_um"],
-         mirror_units * size.FEED_UNITS * (feed - 1)),
+         segments * size.FEED_UNITS * (feed - 1)),
     ]
 
 
@@ -139,12 +139,16 @@ def simulate(load, corners, supply, modes, out, jobs):
     command = ["signoff", "sim", CONFIG, "startup", "-D", f"load={load}", "--corner", corners, "--samples", "0",
                "--at", f"tramp={RAMP}", "--at", f"vdd={supply:g}", "--at", "range_hi=" + ",".join(map(str, RANGES)),
                "--at", "tcomp=" + ",".join(map(str, modes)), "--out", str(out), "-j", str(jobs)]
+    return command, run_sim(command)
+
+
+def run_sim(command):
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     # A missed row exits 1 after the whole report, and is judged below like every other figure
     lines = result.stdout.rstrip().splitlines()
     if result.returncode not in (0, 1) or not lines or not lines[-1].startswith("Not a sign-off."):
         raise RecordError(f"{' '.join(command)} failed with exit {result.returncode}:\n{result.stdout}{result.stderr}")
-    return command, result.stdout
+    return result.stdout
 
 
 def worst(value):
@@ -220,9 +224,7 @@ def timed_run(bench, corner, settings, load):
     start = time.monotonic()
     command = ["signoff", "sim", CONFIG, bench, "-D", f"load={load}", "--corner", corner, "--samples", "0",
                *settings, "--out", str(RUN / "timed" / f"{bench}_{load}"), "-j", "1"]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    if result.returncode not in (0, 1) or "Not a sign-off." not in result.stdout:
-        raise RecordError(f"{' '.join(command)} failed with exit {result.returncode}:\n{result.stdout}{result.stderr}")
+    run_sim(command)
     return command, time.monotonic() - start
 
 
@@ -274,8 +276,7 @@ def condition_name(corner, supply):
     return f"{names.get(corner, corner)}, {supply:g} V"
 
 
-def render(units, results, commands, timed, chosen, minutes, jobs):
-    sigmas = {point: sigma(units, point) for point in POINTS}
+def render(units, sigmas, results, commands, timed, chosen, minutes, jobs):
     landed_t0, landed_t1 = sigmas[POINTS[0]]
     lines = [
         "# Start-up against the matching area", "",
@@ -399,7 +400,7 @@ def record(out, jobs):
                                    for load in (key(POINTS[0], "landed"), chosen_key)}, 2 * len(TIMED))
     seconds = {entry: value[1] for entry, value in timed_calls.items()}
     timed = {bench: (seconds[bench, key(POINTS[0], "landed")], seconds[bench, chosen_key]) for bench, _, _ in TIMED}
-    pathlib.Path(out).write_text(render(units, results, commands, timed, chosen, minutes, jobs))
+    pathlib.Path(out).write_text(render(units, sigmas, results, commands, timed, chosen, minutes, jobs))
 
 
 def main(argv=None):

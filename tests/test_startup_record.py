@@ -135,8 +135,9 @@ def test_record_names_every_load_tried_and_the_choice():
                 for level in record.RANGES for mode in modes}
         results[point, variant] = (runs, record.added_devices(UNITS, point, variant))
         commands[point, variant] = [["signoff", "sim"]]
-    chosen = record.choose(results, {point: record.sigma(UNITS, point) for point in record.POINTS})
-    text = record.render(UNITS, results, commands, {"lo": (100.0, 90.0), "startup": (100.0, 120.0)}, chosen, 30.0, 4)
+    sigmas = {point: record.sigma(UNITS, point) for point in record.POINTS}
+    chosen = record.choose(results, sigmas)
+    text = record.render(UNITS, sigmas, results, commands, {"lo": (100.0, 90.0), "startup": (100.0, 120.0)}, chosen, 30.0, 4)
     assert chosen == ((4, 4, 4, 4), "landed")
     assert "is (4, 4, 4, 4) with the start-up as landed: 0.805% with TCOMP = 0 and 1.725% with TCOMP = 1" in text
     assert all(f"| {record.point_label(point)} | {variant} |" in text for point, variant in record.TRIED)
