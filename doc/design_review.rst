@@ -192,3 +192,8 @@ The plan was reviewed twice before any circuit existed, once more, with the plan
      - degrades the main figure, unseen
      - Not changed in this step. The branch's PMOS units join the array's pattern when the array is drawn again, and the replica and X are interleaved after that.
      - the array's and humbias_tcomp's layout scripts; lo_sigma_tcomp
+   * - R36
+     - The documents took a block run's power-down current for the IP's, gave a swing figure read before settling, and ignored supply dips.
+     - misleads integration
+     - Reworded in the README and datasheet; no circuit or bench changed.
+     - the datasheet

@@ -83,7 +83,7 @@ The figures below come from the whole `signoff run signoff/humbias.toml` as `.ci
 | Output sigma/mean, low range, 30 samples at tt | at most 4% (stretch 2%) | 1.32%, output 3 | 2.06%, output 3 (stretch missed on outputs 1 and 3) |
 | Spread among the four outputs, high range, 30 samples at tt | at most 1.5% | 0.49%, sample 7 | 0.49%, sample 7 (`make tcomp-records`) |
 | Line sensitivity, 1.62 to 1.98 V | at most 2 %/V | 0.31 %/V, ss, low range | 0.50 %/V, ss, low range |
-| Output swing, 0.3 V to VDD - 0.4 V, ss | at most 2% | 0.0002% | 0.0060% |
+| Output swing, 0.3 V to VDD - 0.4 V, ss | at most 2% | within the limit, not settled | within the limit, not settled |
 | Start-up, 200 us after ramps of 10 us and 1 ms | at most 5% | 0.83%, ss, low range, 10 us | 0.32%, ss, low range, 10 us |
 | Start-up peak (project's row), both ends of the supply | at most 150% | 140.0%, fs_cold, 1.98 V, high range | 133.3%, fs_cold, 1.98 V, high range |
 | Start-up time to 5% (project's row), both ends of the supply | at most 150 us | 144.5 us, sf_hot, 1.62 V, low range | 145.0 us, sf_hot, 1.62 V, low range |
@@ -96,7 +96,7 @@ The figures below come from the whole `signoff run signoff/humbias.toml` as `.ci
 | Control logic: worst slack at the flow's slow and fast corners | at least 0 ns | 4.27 ns, 4.46 ns (OpenROAD flow, sky130hd) | |
 | Control logic: routing and antenna violations | 0 | 0 | |
 
-The project's start-up rows run ramps of 10 us and 100 us with TCOMP = 0 and the 10 us ramp with TCOMP = 1, and the worst case of each is the 10 us ramp. Over the five corners, 0, 27 and 70 C and both ends of the supply the low-range output moves by at most 7.80% from its value at tt, 27 C, 1.8 V with TCOMP = 0 and by 0.76% with TCOMP = 1 (doc/accuracy.md, `make tcomp-records`).
+The swing figure is not given because the swing bench reads its 0.3 V end before the outputs settle (datasheet, Electrical characteristics). The project's start-up rows run ramps of 10 us and 100 us with TCOMP = 0 and the 10 us ramp with TCOMP = 1, and the worst case of each is the 10 us ramp. Over the five corners, 0, 27 and 70 C and both ends of the supply the low-range output moves by at most 7.80% from its value at tt, 27 C, 1.8 V with TCOMP = 0 and by 0.76% with TCOMP = 1 (doc/accuracy.md, `make tcomp-records`).
 
 ![Drift](doc/plot_drift.png)
 

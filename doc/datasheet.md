@@ -58,6 +58,8 @@ The symbol is xschem/humbias.sym, and its schematic xschem/humbias.sch places th
 | Output voltage | 0.3 | VDD - 0.4 | V |
 | Supply ramp time | 10 | 1000 | us |
 
+Supply ramps start from 0 V. A supply that dips part way and returns is not covered by the start-up figures: after such a dip the outputs can still be more than 5% off their final value 200 us after the supply returns, as runs of the extracted macro that no bench of the project repeats have shown.
+
 EN, RANGE and TCOMP are static and must sit at a rail. Every output is characterised into an NMOS diode (nfet_01v8, 1/2 um) with 100 fF of wiring, which stands for its receiver stage.
 
 ## Electrical characteristics
@@ -79,7 +81,7 @@ Unless a row says otherwise, the figures come from the last whole sign-off run, 
 | Output current, powered down | EN = 0, either range | 0.044 (ss) | 0.047 | 0.056 (sf_hot) | nA | function |
 | Output error through power-up, disable and re-enable | against 20 nA or 200 nA | 0.19 | 0.23 | 8.05 (ff) | % | function |
 | Line sensitivity | 1.62 to 1.98 V, both ranges | 0.17 (ff, high range) | 0.19 to 0.26 | 0.31 (ss, low range) | %/V | line |
-| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.0002 | % | swing |
+| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | within the limit, not settled | % | swing |
 | Drift over temperature | 0 to 70 C, low range, tt only | | 12.2 | | % | drift |
 | Supply current, high range | tt only, all four outputs into their diodes | | 1.85 | | uA | supply |
 | Supply current, low range | tt only, all four outputs into their diodes | | 1.13 | | uA | plot_startup (see below) |
@@ -91,7 +93,9 @@ Unless a row says otherwise, the figures come from the last whole sign-off run, 
 | Control logic: worst slack, slow and fast Liberty corners | 10 ns virtual clock, 2 ns input and output delays, 5% derate | | 4.27, 4.46 | | ns | flow |
 | Control logic: routing and antenna violations | sky130hd, routed | | 0 | | | flow |
 
-The low-range supply current is not a row of the supply bench, whose RANGE pin is tied high. It was read from the plot-only start-up deck over the last 100 us of an 800 us run at tt (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`, extracted array). The same run read 1.85 uA at high range, equal to the supply bench. The supply current in power-down was not measured on the top level. The design notes (Supply current in power-down through the VBC stack) record 8.6 nA at tt from a block run of the array and the start-up.
+The low-range supply current is not a row of the supply bench, whose RANGE pin is tied high. It was read from the plot-only start-up deck over the last 100 us of an 800 us run at tt (`signoff sim benches/plots.toml plot_startup --corner tt --samples 0 --at range_hi=0,1`, extracted array). The same run read 1.85 uA at high range, equal to the supply bench. The design notes (Supply current in power-down through the VBC stack) record 8.6 nA at tt from a block run of the array and the start-up, which does not bound the IP. While EN is low the start-up's node BP is left undriven, and after EN falls the IP was seen to draw far more than that in the start-up's inverter until leakage moved BP to a rail, in runs of the extracted macro that no bench of the project repeats.
+
+The swing bench reads its 0.3 V end while the outputs still settle from power-up, which hides most of the change, so its figure is not given, in either mode. The sign-off run reads both modes' rows within their limit of 2%.
 
 The time to 5% and the peak are the project's rows startup_time and startup_peak of the same sign-off run, which run the startup bench at both ends of the supply at every corner; the typical figures at 1.8 V are from the same bench's runs for the locked startup row (t5_us and peak_pct in their run logs). With the 1 ms ramp every output is within 5% before the ramp ends, at every corner. The peak is read from 10 ns after the ramp starts (design notes, Start-up peak read at the solver's first step). The model row is the model bench of the same run, whose five corners read 0.21% (tt), 0.85% (ss), 0.62% (ff), 0.56% (sf_hot) and 0.77% (fs_cold). The control rows are the Icarus benches and the OpenROAD flow of the same run; the flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, not the five corners of the table above.
 
@@ -105,7 +109,7 @@ The same run holds the project's own rows with TCOMP = 1 (rows named *_tcomp in 
 | Drift over temperature | 0 to 70 C, low range, tt only | | 0.23 | | % | drift |
 | Output error through power-up, disable and re-enable | against 20 nA or 200 nA | 1.74 | 2.27 | 2.82 (sf_hot, high range) | % | function |
 | Line sensitivity | 1.62 to 1.98 V, both ranges | 0.35 (ff, high range) | 0.40 to 0.45 | 0.50 (ss, low range) | %/V | line |
-| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | 0.0060 | % | swing |
+| Current change over the output range | 0.3 V to VDD - 0.4 V, high range, ss only | | | within the limit, not settled | % | swing |
 | Supply current, high range | tt only, all four outputs into their diodes | | 2.27 | | uA | supply |
 | Settling error 200 us after the ramp | ramps of 10 us and 1 ms, both ranges | 0.0001 | 0.0002 to 0.003 (10 us) | 0.32 (ss, low range, 10 us) | % | startup |
 | Time to within 5% after the ramp | 10 us ramp, both ranges, VDD 1.62 and 1.98 V | 74 (sf_hot, 1.98 V, high range) | 46 to 58 at 1.8 V; 86 to 131 at 1.62 and 1.98 V | 145.0 (sf_hot, 1.62 V, low range) | us | startup |
@@ -288,7 +292,7 @@ The model's line term is fitted from one output unit with its bias held, so it l
 - The start-up's floor and hold current follow the supply, so its release moves from 66 to 80% of the final current at 1.62 V to 108 to 136% at 1.98 V (doc/diagnostics.md, made before the mode was added). The peak and the time to 5% are met at both ends of the supply at the five locked corners, by 10 points and 5 us at the worst. At two crossings outside them they are not: 155.2% at ff, 0 C, 1.98 V and 164.2 us at ss, 70 C, 1.62 V (doc/crossings.md, made before the mode was added, signoff/pending). With TCOMP = 1 the time to 5% misses at the second of them (163.7 us at ss, 70 C, 1.62 V, low range, doc/crossings_tcomp.md), and the crossings of the mode were run with the 10 us ramp only.
 - With TCOMP = 1 two of the four outputs miss the 2% stretch limit of sigma/mean (2.01% and 2.06%, signoff/pending).
 - The output swing is measured at ss only, and the supply current and drift at tt only, as the specification asks. The low-range supply current comes from a plot deck, not from a sign-off row.
-- The supply current in power-down was not measured on the top level, only on the array and start-up (8.6 nA at tt, design notes).
+- The supply current in power-down is not bounded (see the paragraph under the table of Electrical characteristics).
 - In the sign-off run of the IP the control is simulated from its gate netlist on the kit's extracted logic cells, without the flow's wiring. Only the macro's own row simulates the control as drawn, and that row is the function bench alone.
 - The records of the mode (doc/accuracy.md, doc/crossings_tcomp.md) were made with humbias_tcomp simulated from its schematic, before it was drawn.
 - The model leaves out the core's line sensitivity and the start-up peak (see Model).
